@@ -1,11 +1,5 @@
-* Bias: current mirrors from the 10 uA reference, one rppd ladder for every reference voltage, start-up
-* Ports: iref takes 10 uA in (from a source of ~10 MOhm); each ib_* sources its current into its consumer's
-* NMOS diode (0.25 to 0.55 V): ib_csa 10 uA, ib_servo 1 uA, ib_shaper 13 uA, ib_replica 2 uA, ib_dac 2 uA,
-* ib_cmp 1 uA. Voltage outputs (gate loads; vthp/vthn precharge the replica's 2.4 pF pair through switches):
-* vref 0.534 (vthp - 16.8 mV), vcm1 0.40 (vrefn - 16.8 mV), vcm2 0.45, vrefp/vrefn = vcm2 +/- 33.5 mV,
-* vthp/vthn = vcm2 +/- 100.7 mV (tt; the differential taps scale with the ladder current, their ratio does not).
-* Supply current ~30 uA plus the outputs' 29 uA.
-.subckt bias vdd vss iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn
+* Bias: current mirrors from the 10 uA reference and one rppd ladder for every reference level
+.subckt bias vdd vss iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn vdref
 
 * ---- NMOS input: self-biased low-voltage cascode. The pin iref is the cascode gate: Vgs(main) + 10 uA x rn.
 * Main W/L = 1 at 10 uA (moderate inversion, Vgs 0.42 to 0.50 V); cascode W/L = 4, so its Vgs is lower
@@ -45,41 +39,48 @@ xp2e ib_dac pc pme vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd
 * ib_cmp 1 uA
 xp1f pmf pg vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xp2f ib_cmp pc pmf vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* ladder injection 14 uA into the ladder's top (vthp)
+* ladder injection 14 uA into the ladder's top (vref)
 xp1g pmg pg vdd vdd sg13_lv_pmos w=56u l=4u ng=14 as=10.6p ad=10.6p ps=65.3u pd=65.3u
-xp2g vthp pc pmg vdd sg13_lv_pmos w=56u l=1u ng=14 as=10.6p ad=10.6p ps=65.3u pd=65.3u
+xp2g vref pc pmg vdd sg13_lv_pmos w=56u l=1u ng=14 as=10.6p ad=10.6p ps=65.3u pd=65.3u
 
-* ---- Ladder, one divider for every voltage output. Its top (vthp) is fed half from vdd through rt
-* (85.7 k) and half by the 14 uA copy: V = (vdd/Rt + I)(Rt || Rb). The supply part falls with vdd where
-* the current part rises with the sheet resistance, so at the corners (1.08 V with wcs, 1.32 V with bcs)
-* the levels stay within ~5 mV (at a crossing, 1.08 V with bcs, they fall ~10% as a plain divider's would).
+* ---- Ladder, one divider for every voltage output. Its top (vref) is fed half from vdd through rt
+* (85.7 k) and half by the 14 uA copy: V = (vdd/Rt + I)(Rt || Rb), with vdd/Rt = I at 1.2 V. The supply
+* part falls with vdd where the current part rises with the sheet resistance, so at the corners (1.08 V
+* with wcs, 1.32 V with bcs) the levels stay within ~5 mV (at a crossing, 1.08 V with bcs, they fall ~10%
+* as a plain divider's would). Every tap is a fixed fraction of the top.
 * 21 uA in the ladder keeps the taps near 15 to 20 kOhm: the replica's 2.4 pF pair settles from vthn/vthp
 * to a few uV in 1 us (a differential kick turns into common mode through the taps' unequal impedance, and
 * that common mode must die fast too: at 12 uA it left ~75 uV after 1 us).
-* Between vthn and vthp every step is a unit (w=4u, 16.75 mV); the four outer steps each side are
-* 0.3% longer (u'), so (vthp - vthn)/(vrefp - vrefn) = 1 + 2 u'/u = 3.006 (200 mV plus half a DAC step).
-* Each half (about vcm2) has the same ratio, so a current drawn at vcm2 leaves the ratio alone.
+* Between vrefp and vrefn there are four units u (16.75 mV); from there out to vthp and vthn four steps
+* u' each side, 0.3% longer, so (vthp - vthn)/(vrefp - vrefn) = 1 + 2 u'/u = 3.006 (200 mV plus half a DAC
+* step). Each half about vcm2 has that ratio, so a current drawn at vcm2 leaves it alone; vcm1 splits the
+* two units below vcm2 without changing their sum.
 xrt1 vdd rt1 vss rppd w=1u l=82.64u    ; rt = 4 x 21.4 k
 xrt2 rt1 rt2 vss rppd w=1u l=82.64u
 xrt3 rt2 rt3 vss rppd w=1u l=82.64u
-xrt4 rt3 vthp vss rppd w=1u l=82.64u
-xru1 vthp vref vss rppd w=4u l=12.061u    ; u': vref = vthp - 16.8 mV ~0.534 V, 0.13 V above vcm1 for the CSA's Mz
-xru2 vref l2 vss rppd w=4u l=12.061u    ; u'
-xru3 l2 l2b vss rppd w=4u l=12.061u    ; u'
-xru4 l2b vrefp vss rppd w=4u l=12.061u    ; u'
-xru5 vrefp l3 vss rppd w=4u l=12.025u    ; u
-xru6 l3 vcm2 vss rppd w=4u l=12.025u    ; u
-xru7 vcm2 l4 vss rppd w=4u l=12.025u    ; u
-xru8 l4 vrefn vss rppd w=4u l=12.025u    ; u
-xru9 vrefn vcm1 vss rppd w=4u l=12.061u    ; u': vcm1 = vrefn - 16.8 mV ~0.40 V
-xru10 vcm1 l6 vss rppd w=4u l=12.061u    ; u'
-xru11 l6 l7 vss rppd w=4u l=12.061u    ; u'
-xru12 l7 vthn vss rppd w=4u l=12.061u    ; u'
-xru13 vthn l8 vss rppd w=4u l=12.025u    ; u
-xru14 l8 l9 vss rppd w=4u l=12.025u    ; u
-xru15 l9 lb vss rppd w=4u l=12.025u    ; u
-xrb1 lb rb1 vss rppd w=2u l=52.9u    ; rb = 2 x 6.9 k: vcm2 = 0.45 V at tt
-xrb2 rb1 vss vss rppd w=2u l=52.9u
+xrt4 rt3 vref vss rppd w=1u l=82.64u
+xrv vref vthp vss rppd w=4u l=57.592u      ; 79.3 mV: vref 0.58 V, 0.2 V above vcm1 for the CSA's Mz
+xru1 vthp l1 vss rppd w=4u l=11.986u      ; u'
+xru2 l1 l2 vss rppd w=4u l=11.986u        ; u'
+xru3 l2 l3 vss rppd w=4u l=11.986u        ; u'
+xru4 l3 vrefp vss rppd w=4u l=11.986u     ; u'
+xru5 vrefp l4 vss rppd w=4u l=11.950u     ; u
+xru6 l4 vcm2 vss rppd w=4u l=11.950u      ; u: vcm2 0.40 V
+xru7 vcm2 vcm1 vss rppd w=4u l=14.322u    ; 20 mV: vcm1 0.38 V
+xru8 vcm1 vrefn vss rppd w=4u l=9.578u    ; 2 u with xru7
+xru9 vrefn l5 vss rppd w=4u l=11.986u     ; u'
+xru10 l5 l6 vss rppd w=4u l=11.986u       ; u'
+xru11 l6 l7 vss rppd w=4u l=11.986u       ; u'
+xru12 l7 vthn vss rppd w=4u l=11.986u     ; u'
+xrd vthn d200 vss rppd w=2u l=36.008u      ; 99.3 mV
+
+* vdref string: 20 mV steps from 0.20 to 0.10 V; vdref is the 0.14 V tap, and moving it is one node name
+xrd1 d200 d180 vss rppd w=4u l=14.322u
+xrd2 d180 d160 vss rppd w=4u l=14.322u
+xrd3 d160 vdref vss rppd w=4u l=14.322u
+xrd4 vdref d120 vss rppd w=4u l=14.322u
+xrd5 d120 d100 vss rppd w=4u l=14.322u
+xrb d100 vss vss rppd w=2u l=36.269u       ; 100 mV
 
 * tap decoupling, MIM: 0.5 pF on the gate-load outputs, 0.25 pF on each differential tap (takes the
 * switches' charge; small, so the common mode of a kick dies in ~100 ns)
@@ -90,6 +91,7 @@ xcd4 vrefp vss cap_cmim w=12.9u l=12.9u
 xcd5 vrefn vss cap_cmim w=12.9u l=12.9u
 xcd6 vthp vss cap_cmim w=12.9u l=12.9u
 xcd7 vthn vss cap_cmim w=12.9u l=12.9u
+xcd8 vdref vss cap_cmim w=18.3u l=18.3u
 
 * ---- Start-up. With the reference forced into iref the mirrors have a single operating point (gn follows
 * iref from t = 0; the NMOS copy then pulls pc and pg down until the PMOS side conducts), so nothing can
@@ -111,4 +113,5 @@ cwo3 ib_shaper vss 5f
 cwo4 ib_replica vss 5f
 cwo5 ib_dac vss 5f
 cwo6 ib_cmp vss 5f
+cwo7 vdref vss 20f
 .ends bias

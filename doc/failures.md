@@ -84,6 +84,14 @@ copy; levels within 5 mV over the corners.
 **NMOS copy error at ff_cold.** A short cascode left the copy's Vds 9.5 mV off the input's (+1.9% on
 every branch). Fix: cascode L 4 um with W/L 4 and a 15.6 kOhm cascode resistor; worst branch 0.84%.
 
+**Precharge at 1.08 V and 0 C.** The replica's reset transmission gates are weakest at ss_cold (about
+37 kOhm at vthp's 0.5 V), and the ladder's ~19 kOhm at the tap adds to them. From a full kick (Cr at +Vth,
+reset to -Vth) the pair is 61 uV from its final difference 1 us later (44 uV from a kick of 100 mV a side),
+against 0.7 uV with ideal taps; 0.7 uV at tt, 11 uV at ss_hot, 0.2 uV at ff_cold (scratch deck: bias, the
+replica's reset switches, 2.4 pF a side). The ladder with vthp at 0.55 V left 1.1 mV there, because the
+gates had even less overdrive. Larger tap capacitors only slow the tap (0.25 to 2.5 pF: 61 to 289 uV).
+61 uV is 0.03% of Vth, so it stays; wider reset switches would remove it.
+
 ## Channel bench
 
 **The search never started in the channel.** Two causes, both in the deck rather than the logic (the
