@@ -16,11 +16,13 @@ csa_loop: CSA feedback loop through Cf, diode and node-1 load, broken at the amp
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* Bias block stand-ins: currents through a source impedance, vref from the ladder's top (~20 kOhm)
-vrefsrc vrefl 0 0.58
+* Bias block stand-ins: currents through a source impedance; vref (the ladder's top, ~20 kOhm) and vcm1 at
+* the ladder's levels, 0.5825 and 0.3785 V. On the ladder, vcm1 also falls with Mz' current drawn at vref
+* (up to ~1.7 mV at 85 C); here it does not, so out_minus_node1_v reads that much low.
+vrefsrc vrefl 0 0.5825
 rrefsrc vrefl vref 20k
 rrefsrc2 vrefl vref2 20k
-vcm1 cm1 0 0.38
+vcm1 cm1 0 0.3785
 
 * Front end as the channel has it: diode with a 2 fC, 1 ns test charge, CSA, servo, node 1
 iib vdd ib 10u
@@ -66,10 +68,10 @@ rpzn2 pzn2 cm1 330k
 * is the copy's error at that instant.
 vfin fin 0 0.28
 vfvg fvg 0 0.2
-vfref fref 0 0.58
-vfout fout 0 0.58
-vfpzp fpzp 0 0.38
-vfpzn fpzn 0 0.38
+vfref fref 0 0.5825
+vfout fout 0 0.5825
+vfpzp fpzp 0 0.3785
+vfpzn fpzn 0 0.3785
 xfz vdd 0 fin fout fvg fpzp fpzn fref csa_feedback
 
 .save v(out) v(in) v(vg) v(vref) v(pzp) v(outf) v(outa) v(in2) i(vt) i(vddc)

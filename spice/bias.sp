@@ -59,28 +59,28 @@ xrt1 vdd rt1 vss rppd w=1u l=82.64u    ; rt = 4 x 21.4 k
 xrt2 rt1 rt2 vss rppd w=1u l=82.64u
 xrt3 rt2 rt3 vss rppd w=1u l=82.64u
 xrt4 rt3 vref vss rppd w=1u l=82.64u
-xrv vref vthp vss rppd w=4u l=57.592u      ; 79.3 mV: vref 0.58 V, 0.2 V above vcm1 for the CSA's Mz
-xru1 vthp l1 vss rppd w=4u l=11.986u      ; u'
-xru2 l1 l2 vss rppd w=4u l=11.986u        ; u'
-xru3 l2 l3 vss rppd w=4u l=11.986u        ; u'
-xru4 l3 vrefp vss rppd w=4u l=11.986u     ; u'
-xru5 vrefp l4 vss rppd w=4u l=11.950u     ; u
-xru6 l4 vcm2 vss rppd w=4u l=11.950u      ; u: vcm2 0.40 V
-xru7 vcm2 vcm1 vss rppd w=4u l=14.322u    ; 20 mV: vcm1 0.38 V
-xru8 vcm1 vrefn vss rppd w=4u l=9.578u    ; 2 u with xru7
-xru9 vrefn l5 vss rppd w=4u l=11.986u     ; u'
-xru10 l5 l6 vss rppd w=4u l=11.986u       ; u'
-xru11 l6 l7 vss rppd w=4u l=11.986u       ; u'
-xru12 l7 vthn vss rppd w=4u l=11.986u     ; u'
-xrd vthn d200 vss rppd w=2u l=36.008u      ; 99.3 mV
+xrv vref vthp vss rppd w=4u l=59.426u      ; 82.5 mV: vref 0.5825 V, 0.204 V above vcm1 for the CSA's Mz
+xru1 vthp l1 vss rppd w=4u l=12.002u      ; u'
+xru2 l1 l2 vss rppd w=4u l=12.002u        ; u'
+xru3 l2 l3 vss rppd w=4u l=12.002u        ; u'
+xru4 l3 vrefp vss rppd w=4u l=12.002u     ; u'
+xru5 vrefp l4 vss rppd w=4u l=11.966u     ; u
+xru6 l4 vcm2 vss rppd w=4u l=11.966u      ; u: vcm2 0.40 V
+xru7 vcm2 vcm1 vss rppd w=4u l=15.437u    ; 21.5 mV: vcm1 0.3785 V
+xru8 vcm1 vrefn vss rppd w=4u l=8.495u     ; 2 u with xru7
+xru9 vrefn l5 vss rppd w=4u l=12.002u     ; u'
+xru10 l5 l6 vss rppd w=4u l=12.002u       ; u'
+xru11 l6 l7 vss rppd w=4u l=12.002u       ; u'
+xru12 l7 vthn vss rppd w=4u l=12.002u     ; u'
+xrd vthn d200 vss rppd w=2u l=36.057u      ; 99.3 mV
 
 * vdref string: 20 mV steps from 0.20 to 0.10 V; vdref is the 0.14 V tap, and moving it is one node name
-xrd1 d200 d180 vss rppd w=4u l=14.322u
-xrd2 d180 d160 vss rppd w=4u l=14.322u
-xrd3 d160 vdref vss rppd w=4u l=14.322u
-xrd4 vdref d120 vss rppd w=4u l=14.322u
-xrd5 d120 d100 vss rppd w=4u l=14.322u
-xrb d100 vss vss rppd w=2u l=36.269u       ; 100 mV
+xrd1 d200 d180 vss rppd w=4u l=14.341u
+xrd2 d180 d160 vss rppd w=4u l=14.341u
+xrd3 d160 vdref vss rppd w=4u l=14.341u
+xrd4 vdref d120 vss rppd w=4u l=14.341u
+xrd5 d120 d100 vss rppd w=4u l=14.341u
+xrb d100 vss vss rppd w=2u l=36.318u       ; 100 mV
 
 * tap decoupling, MIM: 0.5 pF on the gate-load outputs, 0.25 pF on each differential tap (takes the
 * switches' charge; small, so the common mode of a kick dies in ~100 ns)

@@ -37,8 +37,8 @@ xcc vbcf vss cap_cmim w=51.6u l=51.6u                                           
 
 * Input stage
 * Mp1a feeds most of the input current into n1, where it has 0.8 V of headroom. The cascode and the
-* fold then carry only ~75 uA, so Mp1 and Mp2 sit in weak inversion and the output reaches 0.75 V
-* at 1.08 V with A0 >= 70 dB.
+* fold then carry only ~75 uA, so Mp1 and Mp2 sit in weak inversion and the output reaches 0.78 V
+* at 1.08 V and 0 C with A0 >= 70 dB (at 85 C the top of the swing falls to ~64 dB).
 xmn1 n1 in vss vss sg13_lv_nmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u            ; ~185 uA, gm ~4 mS, 100 um2 for 1/f, Cin ~1 pF
 xmp1a n1 vbaf vdd vdd sg13_lv_pmos w=52u l=2u ng=26 as=10.48p ad=9.88p ps=66.48u pd=61.88u        ; ~130 uA, strong inversion for low gm (noise)
 xmn1c x vbcf n1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u           ; ~45 uA
@@ -79,7 +79,7 @@ cwnc nc vss 10f
 
 * Feedback and reset
 xcf out in cap_cmim w=11.5u l=11.5u                                                              ; 200 fF: 40 fC gives 200 mV
-xmf in vg out vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; vg 0.17 to 0.24 V over corners and leakage
+xmf in vg out vdd sg13_lv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; vg 0.15 to 0.27 V over corners and leakage
 
 * Pole-zero copies
 * Mz is 32 fingers of Mf's own geometry; Cz is 32 units of Cf's, so both ratios hold to the edges.

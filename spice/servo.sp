@@ -10,7 +10,7 @@ xstail cs sp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * Input pair
 * One finger in eight reaches the output and the rest is dumped, which cuts gm to ~20 nS. With
 * ~4 pF on vg the crossover is 0.5 to 1 kHz, a tenth of the reset pole at 0 C, so each pulse's
-* correction reaches node 1 as a small, slow tail. PMOS input: out and vref sit at 0.55 V.
+* correction reaches node 1 as a small, slow tail. PMOS input: out and vref sit at 0.58 V.
 xsa1 vg out cs cs sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xsa2 vss out cs cs sg13_lv_pmos w=35u l=2u ng=7 as=7.4p ad=7.4p ps=42.96u pd=42.96u
 xsb1 md vref cs cs sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -71,6 +71,36 @@ Fix: 0.5/40 um mirror devices.
 gets only the cells it names. Fix: csa.sp holds csa_amp and csa_feedback as inner subcircuits; csa_loop
 probes between them beside an intact copy.
 
+**Mz at the edge of saturation (R1).** Cause: with vref 0.536 V and node 1 at 0.40 V, Mz had 0.136 V of
+source-drain voltage at rest. Fix: vref 0.58 V and vcm1 0.38 V from the ladder. Taken exactly, those left
+out less node 1 at 0.196 V at ss_hot (csa_loop, schematic), because Mz' draws ~130 nA at 85 C from the
+ladder's top (~2.6 mV in its 20 kOhm) and the servo sits 1.2 mV low there. The ladder now gives 0.5825 V
+and 0.3785 V (both within 5 mV of their levels at every corner): out less node 1 is 0.2002 to 0.2048 V,
+and Mz against 32 Mf is within 1.37% of 1 at rest, at a 40 fC step and in its tail at every corner
+(csa_loop, all four corners, schematic).
+
+**The front end's operating point at ss_cold.** With only in, out and vg guessed, the operating point fell
+back to a transient one that had not charged the 4 pF bias filters, and the amplifier sat with its sources
+off (out 0.02 V). Fix: nodesets on the filter outputs too. A third or fourth CSA in the same deck (for the
+gain at the top of the swing) made it fail again whatever the guesses, so the gain has its own deck
+(csa_gain) with one amplifier per level.
+
+**A gain figure that measured the servo.** Out over in at 1 Hz with the servo closed read 35 dB at tt: the
+servo drives the reset gates, whose currents move out directly. With the gates grounded at 1 Hz it read
+69 dB, set by Mz's transconductance (32 times Mf's, 2 MOhm at 25 C, 0.26 MOhm at 85 C) rather than by the
+amplifier. Fix: csa_gain drives the amplifier alone (reset gates at vdd) with its DC held through 1 MH.
+
+**Gain at the top of the swing at 85 C (open).** At out = vref + 0.2 V and 1.08 V, the amplifier reads
+72.3 dB at 0 C but 63.6 dB at 85 C (csa_gain, ss_cold and ss_hot, schematic): Mp1 and Mp2 share the 0.30 V
+above out and each needs about 4 Ut (124 mV at 85 C) in weak inversion. Tried: Mp2's gate bias raised by
+widening its diode from 2 to 2.5, 3 and 4 um, which gave 65.5, 65.1 and 62.6 dB at ss_hot and took ss_cold
+to 71.6, 69.9 and 65.9 dB, because Mp1 then loses what Mp2 gains (scratch csa_gain runs). The plan holds
+the gain over the swing at 1.08 V and 0 C, where it is met; at 85 C it is printed.
+
+**Rise time.** The closed-loop time constant is 9.3 to 14.9 ns (csa_loop, four corners, schematic) against
+the plan's ~5 ns target, unchanged by the new levels; the input stage and its filters stay as they are for
+the noise budget.
+
 ## Bias
 
 **Precharge slow with a 12 uA ladder.** Unequal tap impedances turned the replica's differential kick
@@ -87,7 +117,7 @@ every branch). Fix: cascode L 4 um with W/L 4 and a 15.6 kOhm cascode resistor; 
 **Precharge at 1.08 V and 0 C.** The replica's reset transmission gates are weakest at ss_cold (about
 37 kOhm at vthp's 0.5 V), and the ladder's ~19 kOhm at the tap adds to them. From a full kick (Cr at +Vth,
 reset to -Vth) the pair is 61 uV from its final difference 1 us later (44 uV from a kick of 100 mV a side),
-against 0.7 uV with ideal taps; 0.7 uV at tt, 11 uV at ss_hot, 0.2 uV at ff_cold (scratch deck: bias, the
+against 0.7 uV with ideal taps; 0.7 uV at tt, 11 uV at ss_hot, 0.1 uV at ff_cold (scratch deck: bias, the
 replica's reset switches, 2.4 pF a side). The ladder with vthp at 0.55 V left 1.1 mV there, because the
 gates had even less overdrive. Larger tap capacitors only slow the tap (0.25 to 2.5 pF: 61 to 289 uV).
 61 uV is 0.03% of Vth, so it stays; wider reset switches would remove it.
