@@ -48,9 +48,9 @@ xp2g vref pc pmg vdd sg13_lv_pmos w=56u l=1u ng=14 as=10.6p ad=10.6p ps=65.3u pd
 * part falls with vdd where the current part rises with the sheet resistance, so at the corners (1.08 V
 * with wcs, 1.32 V with bcs) the levels stay within ~5 mV (at a crossing, 1.08 V with bcs, they fall ~10%
 * as a plain divider's would). Every tap is a fixed fraction of the top.
-* 21 uA in the ladder keeps the taps near 15 to 20 kOhm: the replica's 2.4 pF pair settles from vthn/vthp
-* to a few uV in 1 us (a differential kick turns into common mode through the taps' unequal impedance, and
-* that common mode must die fast too: at 12 uA it left ~75 uV after 1 us).
+* 21 uA in the ladder keeps the taps near 15 to 20 kOhm: the replica's 2.4 pF pair settles from a full kick
+* to 1 uV at tt in 1 us, 61 uV at ss_cold where its reset switches are slowest (a differential kick turns
+* into common mode through the taps' unequal impedance, and that common mode must die fast too).
 * Between vrefp and vrefn there are four units u (16.75 mV); from there out to vthp and vthn four steps
 * u' each side, 0.3% longer, so (vthp - vthn)/(vrefp - vrefn) = 1 + 2 u'/u = 3.006 (200 mV plus half a DAC
 * step). Each half about vcm2 has that ratio, so a current drawn at vcm2 leaves it alone; vcm1 splits the
