@@ -5,14 +5,26 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the lugsail package at the root
 
+import math
+
 import numpy as np
 
-from lugsail import measure, ngspice, tuning
+from lugsail import measure, ngspice, noise, tuning
 
 # Window of vtune searched for the calibration target
 VTUNE_WINDOW = (0.55, 1.10)
 
 CHARGE = 10e-15
+
+# Breakdown of the same .noise run by instance path: the diode, the reset Mf and its copies Mz, Mz'
+# and the I0 sink are the parallel noise; the rest of the CSA and its servo; the shaper's units,
+# cmfbs and node-1 sink; bias, DAC and anything else last.
+PARALLEL = ("xdet", "xcsa.xfeedback.xmf", "xcsa.xfeedback.xmz", "xcsa.xamp.xm0a", "xcsa.xamp.xp0",
+            "xcsa.xamp.xn0")
+GROUPS = [("parallel", lambda path: path.startswith(PARALLEL)),
+          ("csa", lambda path: path.startswith(("xcsa.", "xservo."))),
+          ("shaper", lambda path: path.startswith("xshaper.")),
+          ("other", lambda path: True)]
 PULSE_AT = 2e-6
 
 
@@ -23,33 +35,12 @@ def front_end(corner, code):
         tuning.bias_block({"ib_csa", "ib_servo", "ib_shaper", "ib_dac"}),
         "xcsa vdd 0 in csa_out vg pzp pzn vref ib_csa csa",
         "xservo vdd 0 csa_out vref vg ib_servo servo",
-        "xshaper vdd 0 pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper shaper",
+        "xshaper vdd 0 pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper",
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 vtune ib_dac tune_dac", bits,
         "vsub sub_en 0 {vdd}", "xdet in detector", "cloadp outp 0 100f", "cloadn outn 0 100f",
         ".options method=gear reltol=1e-4",
         "* operating-point guesses near the working state (the CSA's loop and the common-mode loops)",
-        ".nodeset v(in)=0.28 v(csa_out)=0.53 v(vg)=0.2 v(pzp)=0.40 v(pzn)=0.40 v(outp)=0.45 v(outn)=0.45"])
-
-
-def unit_noise_factor(corner, vtune, freq=1e6):
-    """F = i_n^2 / (4 k T Gu) of one unit at vtune: differential output current noise at freq, read
-    through 1 MOhm from each output to vcm2 (their own 8 k T / R taken off), against the unit's Gm
-    from the same netlist."""
-    kelvin = corner.temp + 273.15
-    deck = "\n".join([
-        "* unit noise factor", corner.preamble(), tuning.bias_block({"ib_replica"}),
-        *tuning.unit_lines(vtune),
-        "rop outp vcm2 1meg", "ron outn vcm2 1meg",
-        "vip inp vcm2 dc 0 ac 0.5", "vin inn vcm2 dc 0 ac -0.5",
-        ".options method=gear reltol=1e-4", ".control", "op",
-        f"ac lin 1 {freq:g} {freq:g}", "let gm = abs(v(outp) - v(outn)) / 1e6", 'echo "unit_gm = $&gm"',
-        f"noise v(outp,outn) vip lin 1 {freq:g} {freq:g}", "setplot noise1",
-        "let vn = onoise_spectrum", 'echo "unit_vn = $&vn"', ".endc", ".end"])
-    log = ngspice.run(deck, corner.folder, "unit_noise")
-    found = ngspice.values(log, "unit_gm", "unit_vn")
-    boltzmann = 1.380649e-23
-    current_density = (found["unit_vn"] / 1e6) ** 2 - 8 * boltzmann * kelvin / 1e6   # A^2/Hz, differential
-    return current_density / (4 * boltzmann * kelvin * found["unit_gm"])
+        ".nodeset v(in)=0.28 v(csa_out)=0.53 v(vg)=0.2 v(xcsa.xamp.n1)=0.3 v(pzp)=0.38 v(pzn)=0.38 v(outp)=0.40 v(outn)=0.40 v(xshaper.ab)=0"])
 
 
 def main():
@@ -57,11 +48,15 @@ def main():
     code, vtune, _ = tuning.calibrated_point(corner, VTUNE_WINDOW)
     circuit = front_end(corner, code)
 
-    noise = "\n".join(["* front-end noise", circuit, "iinj in 0 dc 0 ac 1", ".control", "op",
-                       "noise v(outp,outn) iinj dec 20 100 100meg", "setplot noise1",
-                       "wrdata enc_noise.txt onoise_spectrum", ".endc", ".end"])
-    ngspice.run(noise, corner.folder, "enc_noise")
-    freq, (density,) = measure.read_wrdata(corner.folder / "enc_noise.txt", 1)
+    # one .noise run: the total spectrum and every device's own (pts_per_summary 1), into a raw file
+    noise_deck = "\n".join(["* front-end noise", circuit, "iinj in 0 dc 0 ac 1", ".control", "op",
+                       "noise v(outp,outn) iinj dec 20 100 100meg 1", "setplot noise1",
+                       "set filetype=ascii", "write enc_noise.raw", ".endc", ".end"])
+    log = ngspice.run(noise_deck, corner.folder, "enc_noise")
+    if "Transient op started" in log:
+        raise ngspice.SimulationError("enc_noise: no DC operating point (ngspice fell back to a transient one)")
+    vectors = noise.read_ascii_raw(corner.folder / "enc_noise.raw")
+    freq, density = vectors["frequency"], vectors["onoise_spectrum"]
 
     width = 10e-9
     pulse = (f"iinj in 0 pwl(0 0 {PULSE_AT} 0 {PULSE_AT + 1e-9} {CHARGE / width} "
@@ -77,7 +72,9 @@ def main():
 
     enc = measure.enc_electrons(freq, density, height / CHARGE)
     print(f"enc_e = {enc:.2f}")
-    print(f"unit_noise_factor = {unit_noise_factor(corner, vtune):.2f}")
+    parts = noise.noise_groups(freq, vectors, GROUPS)
+    for name, power in parts.items():
+        print(f"enc_{name}_e = {math.sqrt(power) / (height / CHARGE) / measure.ELECTRON:.2f}")
     print(f"enc_code = {code}")
     print(f"enc_vtune_v = {vtune:.4f}")
     print(f"enc_gain_mv_fc = {height / CHARGE * 1e-15 * 1e3:.4f}")

@@ -39,9 +39,6 @@ def main():
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
     print(f"hd3_dbc = {hd3(corner, vtune):.2f}")
     print(f"hd3_vtune_v = {vtune:.4f}")
-    # Gm's move with the input common mode, per 100 mV, about vcm2 (the plan's target: 0.3%)
-    low, high = (tuning.unit_gm(corner, [vtune], cm_offset=shift)[0] for shift in (-0.05, 0.05))
-    print(f"gm_cm_pct_per_100mv = {(high / low - 1) * 100:.3f}")
     return 0
 
 

@@ -9,17 +9,36 @@ from lugsail import measure, ngspice
 # Calibration sets Gu / Cr = Vth / (dVref T): 201.4 mV / (67 mV x 3 us)
 GM_PER_FARAD = 0.2014 / (0.067 * 3e-6)
 
-BIAS = ("xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn bias\n"
-        "vdd vdd 0 {vdd}\nvrefsup refsup 0 {vdd}\niiref refsup iref dc 10u\nrrefsrc iref 0 10meg\n")
+BIAS = ("xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref {vcm1} {vcm2} vrefp vrefn vthp vthn bias\n"
+        "vdd vdd 0 {{vdd}}\nvrefsup refsup 0 {{vdd}}\niiref refsup iref dc 10u\nrrefsrc iref 0 10meg\n")
+
+# Bench stand-in for the bias block's taps vcm1 = 0.38 V, vcm2 = 0.40 V and vdref = 0.14 V (the unit's
+# triode-drain common mode), an rppd divider from vref, until the bias block has those taps. When it
+# has them, set NEW_BIAS_TAPS = True: the block's own vcm1, vcm2 and vdref (its last port) are used.
+NEW_BIAS_TAPS = False
+STAND_IN = """* stand-in for the bias block's vcm2, vcm1 and vdref taps: rppd divider from vref (0.534 V at tt)
+xsd1 vref vcm2 0 rppd w=1u l=1043.4u
+xsd2 vcm2 vcm1 0 rppd w=1u l=155.5u
+xsd3 vcm1 vdref 0 rppd w=1u l=1868.9u
+xsd4 vdref 0 0 rppd w=1u l=1090.1u
+xsc1 vcm2 0 cap_cmim w=25.8u l=25.8u
+xsc2 vcm1 0 cap_cmim w=25.8u l=25.8u
+xsc3 vdref 0 cap_cmim w=25.8u l=25.8u
+"""
 
 # A kit diode as the consumer of each bias output that a deck leaves unused
 UNUSED = "xload_{0} {0} {0} 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
 
 
 def bias_block(used):
-    """The bias block with its bench reference, and a diode on each current output not in used."""
+    """The bias block with its bench reference, the node levels vcm1, vcm2 and vdref, and a diode on
+    each current output not in used."""
     outputs = ["ib_csa", "ib_servo", "ib_shaper", "ib_replica", "ib_dac", "ib_cmp"]
-    return BIAS + "".join(UNUSED.format(name) for name in outputs if name not in used)
+    if NEW_BIAS_TAPS:
+        head = BIAS.format(vcm1="vcm1", vcm2="vcm2").replace(" bias\n", " vdref bias\n", 1)
+    else:
+        head = BIAS.format(vcm1="vcm1_ladder", vcm2="vcm2_ladder") + STAND_IN
+    return head + "".join(UNUSED.format(name) for name in outputs if name not in used)
 
 
 def replica_capacitance(corner):
@@ -40,21 +59,21 @@ def unit_lines(vtune, sub_en=True):
     """One unit transconductor with its own cmfb, fed from the bias block's replica current, at vtune:
     the harness of every block bench of the unit (outputs and inputs are the caller's)."""
     enable = "{vdd}" if sub_en else "0"
-    return ["xgm vdd 0 inp inn outp outn vtune ctl sub_en ib_replica transconductor",
+    return ["xgm vdd 0 inp inn outp outn vtune ctl sub_en ib_replica vdref transconductor",
             "xcm vdd 0 outp outn vcm2 ctl ib_replica cmfb",
             f"vsub sub_en 0 {enable}", f"vvt vtune 0 {vtune:.6f}"]
 
 
-def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0):
+def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2"):
     """Gm of one unit transconductor against vtune, with its cmfb, outputs held at vcm2.
 
     Gm = (i(outp) - i(outn)) / (v(inp) - v(inn)) with currents into the outputs, from a small-signal
-    analysis at each vtune (inputs at vcm2 + cm_offset, 1 V differential AC).
+    analysis at each vtune (inputs at cm_node + cm_offset, 1 V differential AC).
     """
     lines = ["* unit Gm against vtune", corner.preamble(), bias_block({"ib_replica"}),
              *unit_lines(0.8, sub_en),
              "vop outp vcm2 0", "von outn vcm2 0",
-             f"vicm icm vcm2 {cm_offset:g}",
+             f"vicm icm {cm_node} {cm_offset:g}",
              "vip inp icm dc 0 ac 0.5", "vin inn icm dc 0 ac -0.5",
              ".options method=gear reltol=1e-4",
              ".control"]
@@ -64,6 +83,7 @@ def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0):
                   f'echo "gm_{k} = $&gm"']
     lines += [".endc", ".end"]
     name = ("unit_gm" if sub_en else "unit_gm_off") + (f"_cm{cm_offset * 1e3:+.0f}mv" if cm_offset else "")
+    name += "" if cm_node == "vcm2" else f"_{cm_node}"
     log = ngspice.run("\n".join(lines), corner.folder, name)
     found = ngspice.values(log, *(f"gm_{k}" for k in range(len(vtunes))))
     return np.array([found[f"gm_{k}"] for k in range(len(vtunes))])

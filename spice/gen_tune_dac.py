@@ -17,9 +17,9 @@ The window is I_STRING x rppd x GAIN: it follows the rppd sheet (+-10% at wcs/bc
 from pathlib import Path
 
 # Window and grading
-V_LO = 0.600            # vtune at code 0, tt
-V_HI = 1.000            # vtune at code 63, tt
-V_T = 0.350             # triode Gm ~ (vtune - V_T)
+V_LO = 0.620            # vtune at code 0, tt
+V_HI = 0.930            # vtune at code 63, tt
+V_T = 0.360             # unit Gm ~ (vtune - V_T), V_T 0.33 to 0.41 V over the corners
 CODES = 64
 GAIN = 2                # buffer gain, integer: feedback of GAIN equal rppd units (GAIN-1 above, 1 below)
 # Measured at tt (dac_loop bench): vtune minus GAIN x tap at each end, and the string's current

@@ -46,6 +46,58 @@ switches, which is Cr while integrating and vcm2 while parked.
 **Replica switches.** Cause: the first replica netlist had gate and source swapped on every switch, and
 NMOS-only switches could not pass vthp at 1.08 V. Fix: transmission gates in the kit's d g s b order.
 
+### Second cut of the unit
+
+**The NMOS level shift attenuates.** The plan's NMOS follower from the input (bulk on vss) copies the
+input onto the triode drain with a gain of 1/n, about 0.8, and every noise factor term of the triode
+and the output sources grows by 1/0.8. Fix: the shift runs upward from the triode drain, a PMOS
+follower with its bulk at its source (gain 1), and a PMOS pair forces it onto the input.
+
+**The common-mode sense on the input gates was not linear.** Cause: a weak-inversion PMOS pair
+summing inp and inn reads a lower common mode as |vd| grows (a cosh), so the shift currents and the
+triode-drain common mode moved with vd^2: HD3 -37.6 dBc at 1 MHz (scratch deck, tt, vtune 0.75 V).
+Fix: the sense compares the centre of the subthreshold pair's resistor chain with a replica chain
+from vdref: HD3 -56.8 dBc (same deck).
+
+**The drain regulation rang.** Cause: the error amplifier's output node is an integrator, and the
+triode drain (60 fF of triode channel), the shift's output and the mirror each put a pole near
+20 to 40 MHz; the closed-loop drain response peaked 6.6 times near 40 MHz and HD3 was -44 dBc.
+Tried: 5 to 400 fF at the error amplifier's output (peaking 3.6 to 1.0, HD3 -54 to -46 dBc), a
+shorter shift device and a smaller pair. Fix: 150 fF with 100 kOhm in series (a zero), the shift at
+L 0.25 um: no peaking, HD3 -51.3 dBc at tt (gm_hd3, schematic).
+
+**The triode pair has almost no third-order term to cancel.** The kit's long NMOS triode pair,
+driven on its drains at t_cm 0.14 V, measured a3/a1 between -0.06 and +0.11 /V^2 over tt, ss and ff
+(W/L 0.15/6 to 0.5/36 um, vtune 0.6 to 0.9 V), where the plan assumed -0.6 /V^2. The unit's distortion
+at 1 MHz comes from the drain regulation's finite loop gain: its third harmonic lies 110 to 130 deg
+from the fundamental's cube, mostly in quadrature, and a memoryless subthreshold pair cancels only
+the in-phase part. Attempts at hd3_delta_db (limit 10 dB at tt): sub pair at 14.5 nA a device, 2.6 dB
+(scratch deck, tt); at 7 nA a device, 4.5 dB (gm_compensation, tt, schematic). Not met: the
+row needs an in-phase a3 of the triode pair that this kit's triode does not have, or a regulation
+loop several times faster than the 5 to 10 MHz that 0.1 to 0.6 uA in the feed device allows.
+
+**Gm follows the input common mode by about 1%/100 mV.** Cause: the shift's Vsg must follow the
+input common mode 1:1 (t_cm = vdref), so its current moves e-fold per n Ut and the common-mode
+amplifier (gain ~70) leaves 3 mV of t_cm error per 100 mV. Tried: common-mode pair L 1 to 2 um and
+shift sources from strong to moderate inversion: 1.6 to 1.08%/100 mV at tt (gm_unit, schematic).
+Not met (limit 0.5).
+
+**Gm after a common-mode step.** The drain loops copy a 90 mV input step onto the triode drains at
+once, and the common-mode loop must then raise every shift's current about ten times to take it off:
+Gm 9.1% off at tt 0.1 us after the step (gm_unit, schematic; 5.3 at ss_hot, 13.7 at ff_cold, 23.9 at
+ss_cold). Not met (limit 0.5): the step must not reach the drains (a drain reference free of the
+input common mode) rather than be corrected after it.
+
+**HD3 at ss_cold.** Cause: a PMOS Vsg of 0.24 to 0.26 V at 0 C and ss leaves the shift at about
+50 nA, so its output pole slows the drain loop: -39.0 dBc (gm_hd3, ss_cold, schematic). Tried
+vdref 0.12 V (more shift current): -37.9 dBc (scratch deck, ss_cold). Not met.
+
+**Noise factor at 30 kHz.** The triode pair costs F ~2.4 (its drain CM 0.14 V against an overdrive
+of ~0.35 V), the degenerated sources ~0.6, the shifts, error amplifiers and subthreshold pair the
+rest, and 1/f of the small devices doubled it at 30 kHz. Tried: error-amplifier pair 4 to 16 um^2,
+mirror 2 to 8 um^2, output sources 2 to 4 um^2, subthreshold pair 14.5 to 7 nA: F at 30 kHz 8.2 to
+6.0, at 1 MHz 4.9 to 4.7 (scratch deck and gm_unit, tt, schematic).
+
 ## Front end (CSA and servo)
 
 **Gain at the top of the swing at 1.08 V.** The first plain folded cascode reached only 53 to 62 dB at
