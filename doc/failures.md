@@ -180,3 +180,20 @@ each adding about 2qI of current noise at its output against 4kT Gu = 4e-26 A^2/
 inject their noise straight into the pair's sources. The unit's noise factor (enc figure
 unit_noise_factor) is far above the plan's 4. Not yet fixed: it needs degenerated, lower-current output
 branches in the unit.
+
+**Attempt 2, second-cut unit: 262.5 e at tt, met (enc, schematic).** The same .noise run now gives
+the breakdown from ngspice's per-device summaries (pts_per_summary 1, read from the run's raw file):
+CSA and servo 130 e, parallel (diode, Mf, Mz copies, I0 path) 128 e, shaper 181 e, bias and DAC 51 e.
+The operating point needed new guesses (node levels 0.38 and 0.40 V, the CSA's first node); without
+them ngspice fell back to a transient operating point with the servo unsettled and no pulse, which
+the bench now refuses.
+
+**ss_hot: 610 e against 400 (enc, schematic).** Breakdown: shaper 418 e, parallel 333 e, CSA 173 e,
+other 92 e. Cause found in the shaper's operating point at ss_hot: node 2 sits at 0.224 V with its
+cmfb's ctl at 0.073 V (railed), so G12's and G22's shifts, whose Vsg must then be 0.09 V, are
+starved; their shifts and shift sources give about 80% of the shaper's noise. Node 1 sits 25 mV
+above vcm1 with Mz's 85 C current on it, so the class-AB sink conducts at rest (ab 0.125 V). Not
+fixed: the node-2 sources' headroom at ss_hot and the node-1 sink's threshold against Mz's hot
+current are the next steps. The same state stops cmfb_loop at ss_hot (no loop gain at its lowest
+frequency), while gm_loop at ss_hot shows 77.7 deg.
+
