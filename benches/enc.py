@@ -28,7 +28,13 @@ GROUPS = [("parallel", lambda path: path.startswith(PARALLEL)),
 PULSE_AT = 2e-6
 
 
-def front_end(corner, code):
+# Guesses of the servo's vg for the operating point: Newton converges only from near the working
+# state of the CSA's loop, which moves with corner and leakage, so each is tried in turn. A 1 TOhm
+# shunt on every node (rshunt, noiseless) helps it; it adds 0.3 pA to the CSA input's 20 pA or more.
+VG_GUESSES = (0.26, 0.22, 0.20, 0.24, 0.28, 0.18, 0.30, 0.16)
+
+
+def front_end(corner, code, vg_guess):
     bits = "\n".join(f"vd{bit} d{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(6))
     return "\n".join([
         corner.preamble("spice/shaper.sp", "benches/detector.inc"),
@@ -38,15 +44,29 @@ def front_end(corner, code):
         "xshaper vdd 0 pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper",
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 vtune ib_dac tune_dac", bits,
         "vsub sub_en 0 {vdd}", "xdet in detector", "cloadp outp 0 100f", "cloadn outn 0 100f",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 rshunt=1e12",
         "* operating-point guesses near the working state (the CSA's loop and the common-mode loops)",
-        ".nodeset v(in)=0.28 v(csa_out)=0.53 v(vg)=0.2 v(xcsa.xamp.n1)=0.3 v(pzp)=0.38 v(pzn)=0.38 v(outp)=0.40 v(outn)=0.40 v(xshaper.ab)=0"])
+        f".nodeset v(in)=0.27 v(csa_out)=0.53 v(vg)={vg_guess:g} v(xcsa.xamp.n1)=0.24 v(pzp)=0.38 v(pzn)=0.38 "
+        "v(outp)=0.40 v(outn)=0.40 v(xshaper.ab)=0"])
+
+
+def converging_front_end(corner, code):
+    """The front end with the first vg guess from which ngspice finds a DC operating point (not a
+    transient one, which would leave the servo unsettled)."""
+    for guess in VG_GUESSES:
+        circuit = front_end(corner, code, guess)
+        log = ngspice.run("\n".join(["* front-end operating point", circuit, ".control", "op",
+                                     'echo "op_done = 1"', ".endc", ".end"]), corner.folder, "enc_op")
+        if "Transient op started" not in log:
+            print(f"enc_vg_guess_v = {guess:g}")
+            return circuit
+    raise ngspice.SimulationError("enc: no DC operating point from any vg guess")
 
 
 def main():
     corner = ngspice.Corner()
     code, vtune, _ = tuning.calibrated_point(corner, VTUNE_WINDOW)
-    circuit = front_end(corner, code)
+    circuit = converging_front_end(corner, code)
 
     # one .noise run: the total spectrum and every device's own (pts_per_summary 1), into a raw file
     noise_deck = "\n".join(["* front-end noise", circuit, "iinj in 0 dc 0 ac 1", ".control", "op",

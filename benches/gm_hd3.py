@@ -21,9 +21,9 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran"):
     deck = "\n".join([
         "* unit HD3", corner.preamble(), tuning.bias_block({"ib_replica"}),
         *tuning.unit_lines(vtune, sub_en),
-        "vop outp vcm2 0", "von outn vcm2 0",
-        f"vip inp vcm2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
-        f"vin inn vcm2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
+        "vop outp hold2 0", "von outn hold2 0",
+        f"vip inp hold2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
+        f"vin inn hold2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
         ".options method=gear reltol=1e-4",
         ".save i(vop) i(von)",
         ".control", f"tran 2n {6 / F0:g} 0 2n",

@@ -32,9 +32,9 @@ def noise_factors(corner, vtune):
     """F at each frequency of NOISE_FREQS: the outputs held at vcm2 by 0 V sources whose currents a
     1 MOhm transresistance turns into the noise output."""
     lines = ["* unit noise factor", corner.preamble(), tuning.bias_block({"ib_replica"}),
-             *tuning.unit_lines(vtune), "vop outp vcm2 0", "von outn vcm2 0",
+             *tuning.unit_lines(vtune), "vop outp hold2 0", "von outn hold2 0",
              "hop xop 0 vop 1meg", "hon xon 0 von 1meg",
-             "vip inp vcm2 dc 0 ac 0.5", "vin inn vcm2 dc 0 ac -0.5",
+             "vip inp hold2 dc 0 ac 0.5", "vin inn hold2 dc 0 ac -0.5",
              ".options method=gear reltol=1e-4", ".control", "op", "ac lin 1 1k 1k",
              "let gm = abs(v(xop) - v(xon)) / 1e6", 'echo "unit_gm = $&gm"']
     for key, freq in NOISE_FREQS.items():
@@ -55,11 +55,11 @@ def cm_step(corner, vtune):
     for name, sign in (("a", 1), ("b", -1)):
         copies += [f"xgm{name} vdd 0 ip{name} in{name} op{name} on{name} vtune ctl{name} sub_en ib_replica vdref transconductor",
                    f"xcm{name} vdd 0 op{name} on{name} vcm2 ctl{name} ib_replica cmfb",
-                   f"vop{name} op{name} vcm2 0", f"von{name} on{name} vcm2 0",
+                   f"vop{name} op{name} hold2 0", f"von{name} on{name} hold2 0",
                    f"vip{name} ip{name} icm {sign * PROBE / 2:g}", f"vin{name} in{name} icm {-sign * PROBE / 2:g}"]
     deck = "\n".join([
         "* unit common-mode step", corner.preamble(), tuning.bias_block({"ib_replica"}), *copies,
-        f"vstep icm vcm1 pwl(0 0 {STEP_AT} 0 {STEP_AT + rise} {STEP})",
+        f"vstep icm hold1 pwl(0 0 {STEP_AT} 0 {STEP_AT + rise} {STEP})",
         "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}",
         ".options method=gear reltol=1e-4", ".save i(vopa) i(vona) i(vopb) i(vonb)",
         ".control", f"tran 1n {STEP_AT + 0.4e-6:g} 0 1n",
@@ -76,8 +76,8 @@ def output_conductance(corner, vtune):
     """Differential output conductance: outputs driven +-0.5 V AC about vcm2, inputs still."""
     deck = "\n".join([
         "* unit output conductance", corner.preamble(), tuning.bias_block({"ib_replica"}),
-        *tuning.unit_lines(vtune), "vop outp vcm2 dc 0 ac 0.5", "von outn vcm2 dc 0 ac -0.5",
-        "vip inp vcm2 0", "vin inn vcm2 0", ".options method=gear reltol=1e-4",
+        *tuning.unit_lines(vtune), "vop outp hold2 dc 0 ac 0.5", "von outn hold2 dc 0 ac -0.5",
+        "vip inp hold2 0", "vin inn hold2 0", ".options method=gear reltol=1e-4",
         ".control", "ac lin 1 1k 1k", "let go = abs(real(i(vop) - i(von)))",
         'echo "unit_go = $&go"', ".endc", ".end"])
     return ngspice.values(ngspice.run(deck, corner.folder, "unit_go"), "unit_go")["unit_go"]
@@ -89,8 +89,8 @@ def currents(corner, vtune):
     deck = "\n".join([
         "* unit currents", corner.preamble(), tuning.bias_block({"ib_replica"}),
         "xgm vddu 0 inp inn outp outn vtune cmcoff sub_en ib_replica vdref transconductor",
-        "vddu vddu 0 {vdd}", "vcmc cmcoff 0 {vdd}", "vop outp vcm2 0", "von outn vcm2 0",
-        "vip inp vcm2 0", "vin inn vcm2 0", "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}",
+        "vddu vddu 0 {vdd}", "vcmc cmcoff 0 {vdd}", "vop outp hold2 0", "von outn hold2 0",
+        "vip inp hold2 0", "vin inn hold2 0", "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}",
         ".options method=gear reltol=1e-4",
         ".control", "op", "let branch = -(i(vop) + i(von)) / 2", 'echo "unit_branch = $&branch"',
         ".endc", ".end"])
@@ -99,7 +99,7 @@ def currents(corner, vtune):
         "* unit supply current", corner.preamble(), tuning.bias_block({"ib_replica"}),
         "xgm vddu 0 inp inn outp outn vtune ctl sub_en ib_replica vdref transconductor",
         "xcm vdd 0 outp outn vcm2 ctl ib_replica cmfb", "vddu vddu 0 {vdd}",
-        "vop outp vcm2 0", "von outn vcm2 0", "vip inp vcm2 0", "vin inn vcm2 0",
+        "vop outp hold2 0", "von outn hold2 0", "vip inp hold2 0", "vin inn hold2 0",
         "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}", ".options method=gear reltol=1e-4",
         ".control", "op", "let total = -i(vddu)", 'echo "unit_total = $&total"', ".endc", ".end"])
     total = ngspice.values(ngspice.run(deck, corner.folder, "unit_total"), "unit_total")["unit_total"]

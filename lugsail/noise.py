@@ -37,19 +37,21 @@ def read_ascii_raw(path):
 def noise_groups(freq, contributions, groups):
     """Integrated output noise power of each group of device contributions, in V^2.
 
-    contributions maps ngspice's per-device summary names (onoise_n.<instance path>.<source>) to
-    their spectra in V/sqrt(Hz); a device's own total is the entry whose last part names no single
-    source (its model's name, or a resistor's node name). groups is a list of (name, test) where
-    test(instance path) says whether a device belongs to the group; the first group that claims a
-    device takes it, and a device no group claims raises.
+    contributions maps ngspice's per-device summary names (onoise_<kind>.<instance path>.<source>,
+    kind n for the kit's devices, d for diodes) to their spectra in V/sqrt(Hz); a device's own total
+    is the entry whose last part names no single source (its model's name, a resistor's node name or
+    a diode's own name). groups is a list of (name, test) where test(instance path) says whether a
+    device belongs to the group; the first group that claims a device takes it, and a device no group
+    claims raises. The groups must add up to the total spectrum (onoise_spectrum) within 1%.
     """
     freq = measure._increasing("freq", freq)
     found = {name: 0.0 for name, _ in groups}
     used = 0
     for key, spectrum in contributions.items():
-        if not key.startswith("onoise_n."):
+        kind, _, rest = key.partition(".")
+        if not (kind.startswith("onoise_") and kind != "onoise_spectrum" and rest):
             continue
-        parts = key[len("onoise_n."):].split(".")
+        parts = rest.split(".")
         last = parts[-1]
         if not (last.startswith("nsg13_") and last.count("_") == 2 or "_" not in last and " " not in last):
             continue
@@ -66,4 +68,9 @@ def noise_groups(freq, contributions, groups):
             raise MeasureError(f"no group takes the noise of {path}")
     if used == 0:
         raise MeasureError("no device noise contributions")
+    if "onoise_spectrum" in contributions:
+        total = measure._finite_1d("onoise_spectrum", contributions["onoise_spectrum"]) ** 2
+        total = float(np.sum(0.5 * (total[1:] + total[:-1]) * np.diff(freq)))
+        if abs(sum(found.values()) / total - 1) > 0.01:
+            raise MeasureError(f"the device contributions add up to {sum(found.values()) / total:.3f} of the total")
     return found

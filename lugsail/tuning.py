@@ -26,6 +26,10 @@ xsc2 vcm1 0 cap_cmim w=25.8u l=25.8u
 xsc3 vdref 0 cap_cmim w=25.8u l=25.8u
 """
 
+# Bench copies of the node levels for the sources that hold a unit's outputs and bias its inputs: the
+# unit's common-mode and even-order output currents would otherwise flow into the bias block's taps
+HOLD = "ehold1 hold1 0 vcm1 0 1\nehold2 hold2 0 vcm2 0 1\n"
+
 # A kit diode as the consumer of each bias output that a deck leaves unused
 UNUSED = "xload_{0} {0} {0} 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
 
@@ -38,7 +42,7 @@ def bias_block(used):
         head = BIAS.format(vcm1="vcm1", vcm2="vcm2").replace(" bias\n", " vdref bias\n", 1)
     else:
         head = BIAS.format(vcm1="vcm1_ladder", vcm2="vcm2_ladder") + STAND_IN
-    return head + "".join(UNUSED.format(name) for name in outputs if name not in used)
+    return head + HOLD + "".join(UNUSED.format(name) for name in outputs if name not in used)
 
 
 def replica_capacitance(corner):
@@ -65,15 +69,15 @@ def unit_lines(vtune, sub_en=True):
 
 
 def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2"):
-    """Gm of one unit transconductor against vtune, with its cmfb, outputs held at vcm2.
+    """Gm of one unit transconductor against vtune, with its cmfb, outputs held at vcm2 (a bench copy).
 
     Gm = (i(outp) - i(outn)) / (v(inp) - v(inn)) with currents into the outputs, from a small-signal
     analysis at each vtune (inputs at cm_node + cm_offset, 1 V differential AC).
     """
     lines = ["* unit Gm against vtune", corner.preamble(), bias_block({"ib_replica"}),
              *unit_lines(0.8, sub_en),
-             "vop outp vcm2 0", "von outn vcm2 0",
-             f"vicm icm {cm_node} {cm_offset:g}",
+             "vop outp hold2 0", "von outn hold2 0",
+             f"vicm icm {cm_node.replace('vcm', 'hold')} {cm_offset:g}",
              "vip inp icm dc 0 ac 0.5", "vin inn icm dc 0 ac -0.5",
              ".options method=gear reltol=1e-4",
              ".control"]

@@ -1,7 +1,7 @@
 * Common-mode feedback for a node pair, gate-input sense
 * Sign: the pair's CM rises -> less sense-side current -> ctl rises -> the units' sources deliver less.
-* ctl is a diode of six copies of a unit's output source (PMOS and its rppd), so each unit source
-* carries a sixth of the ctl current at balance (2 uA / 6 ~0.33 uA, the triode pair's rest current).
+* ctl is a diode of five copies of a unit's output source (PMOS and its rppd), so each unit source
+* carries a fifth of the ctl current at balance (2 uA / 5 = 0.4 uA, the triode's rest current).
 .subckt cmfb vdd vss sensp sensn vcm ctl ib
 
 * Bias from the 1 uA at ib
@@ -16,10 +16,10 @@ xa1 dd sensp sa1 vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=
 xa2 dv vcm sa2 vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xb1 dd sensn sb1 vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xb2 dv vcm sb2 vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xra1 ta sa1 vss rppd w=0.5u l=117u                                                           ; 60k: node 2's loop gain with ten units
-xra2 ta sa2 vss rppd w=0.5u l=117u
-xrb1 tb sb1 vss rppd w=0.5u l=117u
-xrb2 tb sb2 vss rppd w=0.5u l=117u
+xra1 ta sa1 vss rppd w=0.5u l=58.1u                                                          ; 30k: node 2's loop gain with ten units
+xra2 ta sa2 vss rppd w=0.5u l=58.1u
+xrb1 tb sb1 vss rppd w=0.5u l=58.1u
+xrb2 tb sb2 vss rppd w=0.5u l=58.1u
 
 * Loads and the 1:2 mirror into ctl
 xmdd dd dd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; sense side, 1 uA at balance
@@ -27,19 +27,17 @@ xmdv dv dv vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmm1 ctl dd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmm2 ctl dd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ctl diode: six copies of the unit's output source
-xc1 ctl ctl sc1 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc2 ctl ctl sc2 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc3 ctl ctl sc3 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc4 ctl ctl sc4 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc5 ctl ctl sc5 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc6 ctl ctl sc6 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ctl diode: five copies of the unit's output source
+xc1 ctl ctl sc1 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc2 ctl ctl sc2 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc3 ctl ctl sc3 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc4 ctl ctl sc4 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc5 ctl ctl sc5 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrc1 vdd sc1 vss rppd w=0.5u l=1750u
 xrc2 vdd sc2 vss rppd w=0.5u l=1750u
 xrc3 vdd sc3 vss rppd w=0.5u l=1750u
 xrc4 vdd sc4 vss rppd w=0.5u l=1750u
 xrc5 vdd sc5 vss rppd w=0.5u l=1750u
-xrc6 vdd sc6 vss rppd w=0.5u l=1750u
 
 * Wire estimates
 cwctl ctl vss 20f

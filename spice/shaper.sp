@@ -36,8 +36,9 @@ xcm1 vdd vss inp inn vcm1 ctl1 ib cmfb
 xcm2 vdd vss outp outn vcm2 ctl2 ib cmfb
 
 * Node 1's class-AB common-mode sink, off at rest. A PMOS pair compares node 1's CM (gates on inp and
-* inn) with vcm1; the CM side's current, mirrored twice, holds ab low until the vcm1 side carries twice
-* the CM side's current, about nUt ln 2 ~25 mV above vcm1. Then ab rises and the sinks pull both sides
+* inn) with vcm1; the CM side's current, mirrored five times, holds ab low until the vcm1 side carries
+* five times the CM side's current, about nUt ln 5 ~55 mV above vcm1, clear of the node-1 cmfb's own
+* offset (up to ~35 mV at ff_cold, where its tails run 20% high). Then ab rises and the sinks pull both sides
 * of node 1 down (several uA), removing the CM step of a single-sided injection within ~0.1 us.
 xabb abpb ib vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u         ; 1 uA from ib, no diode of its own
 xabpb abpb abpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u
@@ -46,8 +47,11 @@ xabs1 abs inp abt abt sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xabs2 abs inn abt abt sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xabr ab vcm1 abt abt sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u          ; vcm1 side
 xabd abs abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xabm1 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; two copies: 2:1 against the vcm1 side
+xabm1 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; five copies: 5:1 against the vcm1 side
 xabm2 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xabm3 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xabm4 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xabm5 ab abs vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsk1 inp ab vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; W/L 2: ~4 nA leak at 85 C, > 5 uA with ab high
 xsk2 inn ab vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
