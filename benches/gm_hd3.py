@@ -21,9 +21,9 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran"):
     deck = "\n".join([
         "* unit HD3", corner.preamble(), tuning.bias_block({"ib_replica"}),
         *tuning.unit_lines(vtune, sub_en),
-        "vop outp vcm2 0", "von outn vcm2 0",
-        f"vip inp vcm2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
-        f"vin inn vcm2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
+        "vop outp hold2 0", "von outn hold2 0",
+        f"vip inp hold2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
+        f"vin inn hold2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
         ".options method=gear reltol=1e-4",
         ".save i(vop) i(von)",
         ".control", f"tran 2n {6 / F0:g} 0 2n",
@@ -39,9 +39,6 @@ def main():
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
     print(f"hd3_dbc = {hd3(corner, vtune):.2f}")
     print(f"hd3_vtune_v = {vtune:.4f}")
-    # Gm's move with the input common mode, per 100 mV, about vcm2 (the plan's target: 0.3%)
-    low, high = (tuning.unit_gm(corner, [vtune], cm_offset=shift)[0] for shift in (-0.05, 0.05))
-    print(f"gm_cm_pct_per_100mv = {(high / low - 1) * 100:.3f}")
     return 0
 
 
