@@ -18,24 +18,28 @@ xdet in detector
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* Test charges drawn from the diode's cathode as 10 ns pulses: 20 fC at code 32, then 40 to 2 fC after done,
-* 25 us apart (about two reset time constants at tt: the CSA's small-signal reset tau is ~11 us)
+* Test charges drawn from the diode's cathode as 10 ns pulses. 20 fC at code 32 once the start-up has
+* settled (the first microseconds after the operating point move the baseline by ~10 mV), then 40 to 2 fC
+* after done, 25 us apart (about two reset time constants at tt: the CSA's small-signal reset tau is ~11 us)
 .param tq = 1n
 .param tw = 9n
+.param tpre = 20u
+.param ttest = 65u
 vinj in injected 0
 iinj injected 0 pwl(0 0
-+ 2u 0 {2u+tq} 2u {2u+tq+tw} 2u {2u+2*tq+tw} 0
-+ 45u 0 {45u+tq} 4u {45u+tq+tw} 4u {45u+2*tq+tw} 0
-+ 70u 0 {70u+tq} 3.2u {70u+tq+tw} 3.2u {70u+2*tq+tw} 0
-+ 95u 0 {95u+tq} 2.4u {95u+tq+tw} 2.4u {95u+2*tq+tw} 0
-+ 120u 0 {120u+tq} 1.6u {120u+tq+tw} 1.6u {120u+2*tq+tw} 0
-+ 145u 0 {145u+tq} 0.8u {145u+tq+tw} 0.8u {145u+2*tq+tw} 0
-+ 170u 0 {170u+tq} 0.2u {170u+tq+tw} 0.2u {170u+2*tq+tw} 0)
++ {tpre} 0 {tpre+tq} 2u {tpre+tq+tw} 2u {tpre+2*tq+tw} 0
++ {ttest} 0 {ttest+tq} 4u {ttest+tq+tw} 4u {ttest+2*tq+tw} 0
++ {ttest+25u} 0 {ttest+25u+tq} 3.2u {ttest+25u+tq+tw} 3.2u {ttest+25u+2*tq+tw} 0
++ {ttest+50u} 0 {ttest+50u+tq} 2.4u {ttest+50u+tq+tw} 2.4u {ttest+50u+2*tq+tw} 0
++ {ttest+75u} 0 {ttest+75u+tq} 1.6u {ttest+75u+tq+tw} 1.6u {ttest+75u+2*tq+tw} 0
++ {ttest+100u} 0 {ttest+100u+tq} 0.8u {ttest+100u+tq+tw} 0.8u {ttest+100u+2*tq+tw} 0
++ {ttest+125u} 0 {ttest+125u+tq} 0.2u {ttest+125u+tq+tw} 0.2u {ttest+125u+2*tq+tw} 0)
 
-* Controls through 1 kOhm: reset released at 6 us, calibration enabled at 8 us
-vrst rst_src 0 pwl(0 0 6u 0 {6u+2n} {vdd})
+* Controls through 1 kOhm: reset released 6 us after the first pulse, calibration enabled 2 us later
+* (the search takes 31 us, done near 60 us)
+vrst rst_src 0 pwl(0 0 {tpre+6u} 0 {tpre+6u+2n} {vdd})
 rrst rst_src rst_n 1k
-vcal cal_src 0 pwl(0 0 8u 0 {8u+2n} {vdd})
+vcal cal_src 0 pwl(0 0 {tpre+8u} 0 {tpre+8u+2n} {vdd})
 rcal cal_src cal_en 1k
 vsub sub_src 0 {vdd}
 rsub sub_src sub_en 1k
@@ -51,13 +55,15 @@ rclk clk_gated clk 1k
 .nodeset v(in)=0.28 v(xchannel.csa_out)=0.53 v(xchannel.vg)=0.2 v(xchannel.pzp)=0.39 v(xchannel.pzn)=0.39
 + v(outp)=0.44 v(outn)=0.44 v(xchannel.rep_outp)=0.44 v(xchannel.rep_outn)=0.44
 .save v(outp) v(outn) v(clk) v(cal_en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vdd) i(vdd) i(vinj)
++ v(vdd) i(vdd) i(vinj) v(xchannel.rep_outp) v(xchannel.rep_outn) v(xchannel.strobe) v(xchannel.cmp_outp)
 
 .control
-tran 10n 178u 0 20n
+tran 10n 198u 0 20n
 let vdiff = v(outp) - v(outn)
 let injection = i(vinj)
 let power = -v(vdd) * i(vdd)
 wrdata channel.txt vdiff injection v(clk) v(cal_en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) power
+let held = v(xchannel.rep_outp) - v(xchannel.rep_outn)
+wrdata decisions.txt held v(xchannel.strobe) v(xchannel.cmp_outp)
 .endc
 .end

@@ -1,4 +1,4 @@
-* gm_ratio: replica Gu/Cr against the shaper's w0, each unit its own instance, cmfbs in
+* gm_ratio: replica 2 Gu/Cr against the shaper's w0, each unit its own instance, cmfbs in
 .include spice/shaper.sp
 .include spice/replica.sp
 
@@ -23,28 +23,55 @@ iac 0 n1p dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* Replica integrating; the bench shorts Cr's difference at DC only
+* Replica integrating; the bench holds Cr's difference at DC only (1e6 H: 1e-12 S at f0 against 5 uS)
 xreplica vdd 0 vtune sub_en vcm2 rvp rvn vthp vthn rst int chop ib_replica cr_p cr_n replica
 vrst rst 0 0
 vint int 0 {vdd}
 vchop chop 0 0
 vrvp rvp vcm2 dc 0 ac 0.5
-vrvn rvn vcm2 dc 0 ac -0.5
+vrvn rvn vcm2 dc 0 ac 0.5 180
 lhold cr_p cr_n 1e6
+icrp 0 cr_p dc 0 ac 0
+icrn 0 cr_n dc 0 ac 0 180
 
+* The shaper and the replica share the bias block, so each is driven in its own analysis: driven
+* together, the shaper's 1 A into node 1 reached the replica through vcm2 and the bias mirrors, and
+* the replica's mismatch turned it into a differential current at f0
 .options method=gear reltol=1e-4
 .control
 op
+
+alter @vrvp[acmag] = 0
+alter @vrvn[acmag] = 0
 ac dec 200 50k 5meg
 let h = v(outp) - v(outn)
 let ph = cph(h)
 meas ac f0 when ph = -1.5707963
+let w0 = 2 * pi * f0
+set w0_text = $&w0
+set f0_text = $&f0
+
+alter @iac[acmag] = 0
+alter @vrvp[acmag] = 0.5
+alter @vrvn[acmag] = 0.5
+ac lin 1 $f0_text $f0_text
 let r = 1 / (v(cr_p) - v(cr_n))
 let k = 2 * pi * frequency / imag(r)
-meas ac k_at_f0 find k when ph = -1.5707963
-let w0 = 2 * pi * f0
-let ratio_error = 100 * (k_at_f0 / w0 - 1)
-echo "ratio_error_pct = $&ratio_error"
-echo "w0_rad_s = $&w0"
+let ratio_error = 100 * (k / $w0_text - 1)
+let k_value = k[0]
+let ratio_value = ratio_error[0]
+echo "ratio_error_pct = $&ratio_value"
+echo "w0_rad_s = $w0_text"
+echo "k_rad_s = $&k_value"
+
+alter @vrvp[acmag] = 0
+alter @vrvn[acmag] = 0
+alter @icrp[acmag] = 0.5
+alter @icrn[acmag] = 0.5
+ac lin 1 $f0_text $f0_text
+let cr = imag(1 / (v(cr_p) - v(cr_n))) / (2 * pi * frequency)
+let cr_value = cr[0]
+
+echo "cr_farad = $&cr_value"
 .endc
 .end

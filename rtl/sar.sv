@@ -2,9 +2,10 @@
 //
 // A rising cal_en starts a six-bit successive approximation. For each bit the trial code goes to the DAC
 // while the replica's capacitor is reset, the replica integrates for six cycles with a one-cycle hold at
-// the chop, and one strobe asks the comparator whether the replica crossed its threshold (Gm too high),
-// which clears the trial bit. The result register drives the DAC whenever no search runs, so an abort
-// (cal_en low) leaves the last complete result in place; done rises with a result and falls with cal_en.
+// the chop, and in the decide cycle the comparator is connected to the held capacitor (sample) and
+// strobed half a cycle later, on the falling clock edge; a crossing (Gm too high) clears the trial bit.
+// The result register drives the DAC whenever no search runs, so an abort (cal_en low) leaves the last
+// complete result in place; done rises with a result and falls with cal_en.
 
 `timescale 1ns / 1ps
 
@@ -17,6 +18,7 @@ module sar (
     output logic       rst,
     output logic       integrate,
     output logic       chop,
+    output logic       sample,
     output logic       strobe,
     output logic       done
 );
@@ -153,14 +155,21 @@ module sar (
       rst <= 1'b1;
       integrate <= 1'b0;
       chop <= 1'b0;
-      strobe <= 1'b0;
+      sample <= 1'b0;
     end else begin
       code <= searching_next ? trial_next : result_next;
       rst <= state_next == IDLE || state_next == CLEAR;
       integrate <= state_next == FIRST_HALF || state_next == SECOND_HALF;
       chop <= state_next == HOLD || state_next == SECOND_HALF || state_next == DECIDE;
-      strobe <= state_next == DECIDE;
+      sample <= state_next == DECIDE;
     end
+  end
+
+  // The strobe comes half a cycle after integration stops, so the comparator's preamp has settled on
+  // the held capacitor when the latch decides; the decision is read at the end of the same cycle.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe <= 1'b0;
+    else strobe <= state == DECIDE;
   end
 
 endmodule

@@ -14,7 +14,7 @@ xshaper vdd vss pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper shaper
 * Calibration: tune DAC, replica and comparator
 xdac vdd vss code0 code1 code2 code3 code4 code5 vtune ib_dac tune_dac
 xreplica vdd vss vtune sub_en vcm2 vrefp vrefn vthp vthn rep_rst rep_int rep_chop ib_replica rep_outp rep_outn replica
-xcmp vdd vss rep_outp rep_outn strobe cmp_outp cmp_outn ib_cmp comparator
+xcmp vdd vss rep_outp rep_outn vcm2 sample strobe cmp_outp cmp_outn ib_cmp comparator
 
 * Digital inputs through kit buffers into the logic
 xbclk clk_buf clk vdd vss sg13g2_buf_1
@@ -25,11 +25,11 @@ xbcmpn cmpn_buf cmp_outn vdd vss sg13g2_buf_1
 abin [clk_buf rst_n_buf cal_en_buf cmp_buf] [d_clk d_rst_n d_cal_en d_cmp] to_logic
 
 * The search, compiled by make rtl
-asar [d_clk d_rst_n d_cal_en d_cmp] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rst d_int d_chop d_strobe d_done] sar_logic
+asar [d_clk d_rst_n d_cal_en d_cmp] [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rst d_int d_chop d_sample d_strobe d_done] sar_logic
 
 * Logic outputs through kit buffers to the switches, the DAC and the pins
-about [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rst d_int d_chop d_strobe d_done]
-+ [l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_rst l_int l_chop l_strobe l_done] from_logic
+about [d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rst d_int d_chop d_sample d_strobe d_done]
++ [l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_rst l_int l_chop l_sample l_strobe l_done] from_logic
 xbc5 code5 l_c5 vdd vss sg13g2_buf_1
 xbc4 code4 l_c4 vdd vss sg13g2_buf_1
 xbc3 code3 l_c3 vdd vss sg13g2_buf_1
@@ -39,6 +39,7 @@ xbc0 code0 l_c0 vdd vss sg13g2_buf_1
 xbr rep_rst l_rst vdd vss sg13g2_buf_1
 xbi rep_int l_int vdd vss sg13g2_buf_1
 xbh rep_chop l_chop vdd vss sg13g2_buf_1
+xbm sample l_sample vdd vss sg13g2_buf_1
 xbs strobe l_strobe vdd vss sg13g2_buf_1
 xbd done l_done vdd vss sg13g2_buf_1
 
@@ -46,6 +47,7 @@ xbd done l_done vdd vss sg13g2_buf_1
 cwout csa_out vss 20f
 cwvg vg vss 10f
 cwstb strobe vss 10f
+cwsmp sample vss 10f
 .ends channel
 
 * Bridge and logic models, at the top level so that their thresholds follow the deck's vdd

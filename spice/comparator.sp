@@ -1,20 +1,20 @@
-* Comparator for the replica: static PMOS preamp (gain ~7) into a PMOS-input StrongARM latch,
-* an SR latch holding the decision between strobes, full-swing outputs.
-*   inp, inn  the replica's integrating capacitors (2.4 pF a side, CM ~0.5 V, diff within +-0.3 V)
-*   clk       strobe from a kit buffer: high = evaluate, low = reset the StrongARM (SR holds)
-*   outp      high when inp > inn at the last strobe; outn its complement (drive sg13g2_buf_1)
-*   ib        1 uA sourced into the pin by the bias block (NMOS diode inside)
-* Static current: preamp tail ~3 uA + its PMOS diode ~1.2 uA (+ the 1 uA of ib itself).
-* Offset (input-referred sigma, target <= 0.65 mV): preamp pair sqrt(2) 2.2 mV um / sqrt(64 um^2)
-* -> 0.39 mV; StrongARM (pair 1.6 mV, cross-coupled pairs ~2 mV) / 7 -> ~0.3 mV; load
-* resistors (700 squares each) negligible. cmp_offset, 5 samples at tt: sigma 0.50 mV.
-* A PMOS preamp pair needs a third of the area of an NMOS one for the same offset (kit mismatch
-* 2.2 against 3.9 mV um), so it loads the replica's 2.4 pF the least; its outputs sit at
-* I R ~0.27 V, which suits a PMOS-input StrongARM.
-* Input capacitance per side (differential drive, 100 kHz, tt): 0.32 pF at balance, 0.33 pF on
-* the side whose device carries the tail, 0.04 pF on the other (|diff| >= 0.2 V); 0.30 to
-* 0.35 pF at balance over the corners. The replica must count it as part of Cr.
-.subckt comparator vdd vss inp inn clk outp outn ib
+* Replica comparator: sampled input, static PMOS preamp, PMOS-input StrongARM and SR latch
+.subckt comparator vdd vss inp inn vcm sample clk outp outn ib
+
+* --- sampling input: gp, gn follow inp, inn while sample is high, and are held at vcm otherwise.
+* The preamp's 0.32 pF a side (0.04 pF on a side cut off at |diff| >= 0.2 V) stays off the replica's Cr
+* while Cr integrates; at sample it shares charge with Cr, which scales the held difference by ~0.94 and
+* keeps its sign.
+xmsi sampleb sample vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter
+xmsj sampleb sample vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
+xms1n gp sample inp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ ~10 k with its PMOS: 3 ns into 0.32 pF; ~1 fF on Cr
+xms1p gp sampleb inp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ transmission gate
+xms2n gn sample inn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xms1n
+xms2p gn sampleb inn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xms1p
+xmh1n gp sampleb vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ zero difference between samples
+xmh1p gp sample vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ transmission gate
+xmh2n gn sampleb vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xmh1n
+xmh2p gn sample vcm vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches xmh1p
 
 * --- bias: ib into an NMOS diode, ~1.2 uA into a PMOS diode, 3 uA PMOS tail
 xmb0 ib ib vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ib diode 1 uA, long for mirror accuracy
@@ -24,19 +24,19 @@ xmpt cs pb vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.
 
 * --- preamp: PMOS pair, bulk at its common source (own n-well: no body effect, keeps the
 * tail saturated at 1.08 V with a 0.5 V input CM), rppd loads to vss
-xmp1 an inp cs cs sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 64 um^2: 0.39 mV pair sigma; 1.5 uA weak inversion, gm ~40 uS
-xmp2 ap inn cs cs sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xmp1
+xmp1 an gp cs cs sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 64 um^2: 0.39 mV pair sigma; 1.5 uA weak inversion, gm ~40 uS
+xmp2 ap gn cs cs sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ matches xmp1
 * neutralisation: with Cn ~ Cgd the differential Miller capacitance Cgd (1 + A) + Cn (1 - A)
 * becomes ~2 Cgd whatever the gain (input 0.46 -> 0.31 pF at balance)
-xcn1 inp ap cap_cmim w=3.2u l=3.2u $ 15 fF ~ Cgd of xmp1 (13 fF measured)
-xcn2 inn an cap_cmim w=3.2u l=3.2u $ matches xcn1
+xcn1 gp ap cap_cmim w=3.2u l=3.2u $ 15 fF ~ Cgd of xmp1 (13 fF measured)
+xcn2 gn an cap_cmim w=3.2u l=3.2u $ matches xcn1
 * loads: the whole tail into one side (0.6 V) keeps the on device saturated down to a 0.35 V
 * gate; with 300 k it went into triode there and loaded its input with ~1 pF
 xrl1 an vss vss rppd w=0.5u l=350u $ 180 k: I R = 0.27 V at balance, gain ~7 (I R / n Ut)
 xrl2 ap vss vss rppd w=0.5u l=350u $ matches xrl1
 xcf1 an vss cap_cmim w=5.8u l=5.8u $ 50 fF: tau ~9 ns, limits noise bandwidth, absorbs the latch's kickback
 xcf2 ap vss cap_cmim w=5.8u l=5.8u $ matches xcf1
-* an falls (ap rises) when inp > inn
+* an falls (ap rises) when gp > gn
 
 * --- strobe complement
 xmci clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inverter
@@ -79,8 +79,11 @@ xmon2 outn q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmop2 outn q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ output
 
 * --- wire estimates
-cwin1 inp vss 5f $ wire estimate: input from the replica
-cwin2 inn vss 5f $ wire estimate
+cwin1 inp vss 2f $ wire estimate: input from the replica
+cwin2 inn vss 2f $ wire estimate
+cwgp gp vss 3f $ wire estimate
+cwgn gn vss 3f $ wire estimate
+cwsm sampleb vss 2f $ wire estimate
 cwcs cs vss 3f $ wire estimate
 cwan an vss 3f $ wire estimate
 cwap ap vss 3f $ wire estimate

@@ -1,5 +1,6 @@
 // Directed cases of the calibration search: search, re-run after done, abort at each bit, cal_en held
-// through reset. The replica and comparator are a threshold on the code.
+// through reset, and the timing of sample and strobe against integrate. The replica and comparator are a
+// threshold on the code.
 
 `timescale 1ns / 1ps
 
@@ -10,7 +11,7 @@ module sar_tb;
   logic cal_en = 1'b0;
   logic [5:0] target = 6'd20;
   logic [5:0] code;
-  logic rst, integrate, chop, strobe, done;
+  logic rst, integrate, chop, sample, strobe, done;
   int failures = 0;
 
   // The replica crosses its threshold when the trial Gm exceeds the target's
@@ -25,6 +26,7 @@ module sar_tb;
       .rst(rst),
       .integrate(integrate),
       .chop(chop),
+      .sample(sample),
       .strobe(strobe),
       .done(done)
   );
@@ -50,17 +52,36 @@ module sar_tb;
     end
   endtask
 
-  // Phase pattern of one bit, checked cycle by cycle once its CLEAR is seen
-  task automatic check_bit_phases;
+  // Phase pattern of one bit, checked a quarter cycle after each clock edge once its CLEAR is seen:
+  // (k, 0) is the first half of cycle k, (k, 1) the second half
+  task automatic check_bit_phases(input realtime start);
     for (int k = 0; k < 10; k++) begin
-      if (k < 2) check(rst && !integrate && !strobe, "clear phase");
-      else if (k < 5) check(!rst && integrate && !chop && !strobe, "first half");
-      else if (k == 5) check(!rst && !integrate && chop && !strobe, "hold at the chop");
-      else if (k < 9) check(!rst && integrate && chop && !strobe, "second half");
-      else check(!rst && !integrate && strobe, "strobe");
-      @(negedge clk);
+      for (int half = 0; half < 2; half++) begin
+        if (start + 250 * (2 * k + half) + 125 < $realtime) continue;
+        #(start + 250 * (2 * k + half) + 125 - $realtime);
+        if (k < 2) check(rst && !integrate && !sample && !strobe, "clear phase");
+        else if (k < 5) check(!rst && integrate && !chop && !sample && !strobe, "first half");
+        else if (k == 5) check(!rst && !integrate && chop && !sample && !strobe, "hold at the chop");
+        else if (k < 9) check(!rst && integrate && chop && !sample && !strobe, "second half");
+        else if (half == 0) check(!rst && !integrate && sample && !strobe, "sample before the strobe");
+        else check(!rst && !integrate && sample && strobe, "strobe half a cycle after sample");
+      end
     end
+    #(start + 250 * 20 + 125 - $realtime);
+    check(!sample && strobe && !integrate, "strobe ends in the next cycle, integrate still low");
   endtask
+
+  // Every strobe: integrate low and fallen at least a quarter cycle before, the comparator connected;
+  // integrate never rises while the comparator is connected or strobed
+  realtime integrate_fell = 0;
+  int strobes = 0;
+  always @(negedge integrate) integrate_fell = $realtime;
+  always @(posedge strobe) begin
+    strobes++;
+    check(!integrate && sample, "strobe only while integrate is low and sample high");
+    check($realtime - integrate_fell >= 125, "strobe at least a quarter cycle after integrate fell");
+  end
+  always @(posedge integrate) check(!strobe && !sample, "integrate rises with the comparator idle");
 
   int cycles;
 
@@ -68,7 +89,8 @@ module sar_tb;
     // Reset values
     #1 rst_n = 1'b0;
     #10;
-    check(code === 6'd32 && rst === 1'b1 && done === 1'b0 && strobe === 1'b0, "reset values");
+    check(code === 6'd32 && rst === 1'b1 && done === 1'b0 && strobe === 1'b0 && sample === 1'b0,
+          "reset values");
     #1000 rst_n = 1'b1;
 
     // Searches across the range
@@ -86,14 +108,15 @@ module sar_tb;
     cal_en = 1'b0;
     repeat (3) @(negedge clk);
 
-    // Phase pattern of the first bit
+    // Phase pattern of the first bit, and one strobe a bit
     target = 6'd10;
+    strobes = 0;
     cal_en = 1'b1;
-    while (!rst || code != 6'd32) @(negedge clk);
-    while (!(rst && code == 6'd32 && dut.state == dut.CLEAR && dut.count == 0)) @(negedge clk);
-    check_bit_phases();
+    while (!(dut.state == dut.CLEAR && dut.count == 0)) @(negedge clk);
+    check_bit_phases($realtime - 250);
     while (!done) @(negedge clk);
     check(code == 6'd10, "search for 10");
+    check(strobes == 6, $sformatf("%0d strobes in a search of six bits", strobes));
 
     // Re-run after done without reset
     cal_en = 1'b0;
