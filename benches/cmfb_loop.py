@@ -18,9 +18,6 @@ from lugsail import loop, measure, ngspice, tuning
 
 VTUNE_WINDOW = (0.50, 1.05)
 
-# An instance line of the unit transconductor before vdref was appended: name, 10 ports, cell
-UNIT_PORTS = 12
-
 
 def body(path, name):
     """The inside of subcircuit `name` in path, its lines and the node names of its .subckt line."""
@@ -41,9 +38,6 @@ def rewire(lines, unit_cell, ctl, load, ports):
             fields = [ports.get(f, f) for f in fields]
             if unit_cell in [f.lower() for f in fields]:
                 fields = [load if f == ctl else f for f in fields]
-                if len(fields) == UNIT_PORTS:
-                    # a parent that does not pass the unit's vdref yet takes the bench's
-                    fields.insert(-1, "vdref")
             line = " ".join(fields)
         out.append(line)
     return out

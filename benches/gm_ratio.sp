@@ -2,7 +2,7 @@
 .include spice/shaper.sp
 .include spice/replica.sp
 
-xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn bias
+xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn vdref bias
 vdd vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
 iiref refsup iref dc 10u
@@ -17,14 +17,14 @@ vvt vtune 0 {vtune_bench}
 vsub sub_en 0 {vdd}
 
 * Shaper, with the CSA's Cz on node 1+ and an AC current into it
-xshaper vdd 0 n1p n1n outp outn vtune sub_en vcm1 vcm2 ib_shaper shaper
+xshaper vdd 0 n1p n1n outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper
 xcz n1p 0 cap_cmim w=65.3u l=65.3u
 iac 0 n1p dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
 * Replica integrating; the bench holds Cr's difference at DC only (1e6 H: 1e-12 S at f0 against 5 uS)
-xreplica vdd 0 vtune sub_en vcm2 rvp rvn vthp vthn rst int chop ib_replica cr_p cr_n replica
+xreplica vdd 0 vtune sub_en vcm2 rvp rvn vthp vthn rst int chop ib_replica cr_p cr_n vdref replica
 vrst rst 0 0
 vint int 0 {vdd}
 vchop chop 0 0

@@ -108,7 +108,7 @@ def currents(corner, vtune):
 
 def main():
     corner = ngspice.Corner()
-    target = tuning.GM_PER_FARAD * tuning.replica_capacitance(corner)
+    target = tuning.gm_target(corner)
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
     gm = tuning.unit_gm(corner, [vtune])[0]
     print(f"gm_target_us = {target * 1e6:.4f}")

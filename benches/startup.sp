@@ -45,7 +45,7 @@ cvdref vdref 0 100f
 * standing for the CSA's output, vtune from a ladder as the DAC would give it near mid-code, and the peak
 * detector's 100 fF a side; its common-mode levels are read at the end of the ramp.
 .include spice/shaper.sp
-xshaper vdds 0 n1p n1n n2p n2n vtune 0 vcm1 vcm2 dshp shaper
+xshaper vdds 0 n1p n1n n2p n2n vtune 0 vcm1 vcm2 dshp vdref shaper
 xcz n1p czb cap_cmim w=65.3u l=65.3u
 rczb czb 0 1k
 rvt1 vdds vtune 100k

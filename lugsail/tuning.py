@@ -6,25 +6,11 @@ import numpy as np
 
 from lugsail import measure, ngspice
 
-# Calibration sets Gu / Cr = Vth / (dVref T): 201.4 mV / (67 mV x 3 us)
-GM_PER_FARAD = 0.2014 / (0.067 * 3e-6)
+# Calibration sets N Gu / Cr = Vth / (dVref T) for the replica's N integrating units: 201.8 mV / (67.1 mV x 3 us)
+GM_PER_FARAD = 0.2018 / (0.0671 * 3e-6)
 
-BIAS = ("xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref {vcm1} {vcm2} vrefp vrefn vthp vthn bias\n"
-        "vdd vdd 0 {{vdd}}\nvrefsup refsup 0 {{vdd}}\niiref refsup iref dc 10u\nrrefsrc iref 0 10meg\n")
-
-# Bench stand-in for the bias block's taps vcm1 = 0.38 V, vcm2 = 0.40 V and vdref = 0.14 V (the unit's
-# triode-drain common mode), an rppd divider from vref, until the bias block has those taps. When it
-# has them, set NEW_BIAS_TAPS = True: the block's own vcm1, vcm2 and vdref (its last port) are used.
-NEW_BIAS_TAPS = False
-STAND_IN = """* stand-in for the bias block's vcm2, vcm1 and vdref taps: rppd divider from vref (0.534 V at tt)
-xsd1 vref vcm2 0 rppd w=1u l=1043.4u
-xsd2 vcm2 vcm1 0 rppd w=1u l=155.5u
-xsd3 vcm1 vdref 0 rppd w=1u l=1868.9u
-xsd4 vdref 0 0 rppd w=1u l=1090.1u
-xsc1 vcm2 0 cap_cmim w=25.8u l=25.8u
-xsc2 vcm1 0 cap_cmim w=25.8u l=25.8u
-xsc3 vdref 0 cap_cmim w=25.8u l=25.8u
-"""
+BIAS = ("xbias vdd 0 iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn vdref bias\n"
+        "vdd vdd 0 {vdd}\nvrefsup refsup 0 {vdd}\niiref refsup iref dc 10u\nrrefsrc iref 0 10meg\n")
 
 # Bench copies of the node levels for the sources that hold a unit's outputs and bias its inputs: the
 # unit's common-mode and even-order output currents would otherwise flow into the bias block's taps
@@ -38,11 +24,16 @@ def bias_block(used):
     """The bias block with its bench reference, the node levels vcm1, vcm2 and vdref, and a diode on
     each current output not in used."""
     outputs = ["ib_csa", "ib_servo", "ib_shaper", "ib_replica", "ib_dac", "ib_cmp"]
-    if NEW_BIAS_TAPS:
-        head = BIAS.format(vcm1="vcm1", vcm2="vcm2").replace(" bias\n", " vdref bias\n", 1)
-    else:
-        head = BIAS.format(vcm1="vcm1_ladder", vcm2="vcm2_ladder") + STAND_IN
-    return head + HOLD + "".join(UNUSED.format(name) for name in outputs if name not in used)
+    return BIAS + HOLD + "".join(UNUSED.format(name) for name in outputs if name not in used)
+
+
+def integrating_units(corner):
+    """How many unit transconductors of the replica integrate onto Cr: those whose inputs are the chopper's."""
+    text = (corner.root / "spice/replica.sp").read_text()
+    count = len(re.findall(r"(?im)^x\w+\s+vdd\s+vss\s+ina\s+inb\s+.*\stransconductor\s*(?:;.*)?$", text))
+    if count == 0:
+        raise ngspice.SimulationError("spice/replica.sp holds no unit transconductor on ina, inb")
+    return count
 
 
 def replica_capacitance(corner):
@@ -107,14 +98,19 @@ def dac_transfer(corner):
     return np.array([found[f"vtune_{code}"] for code in range(64)])
 
 
+def gm_target(corner):
+    """The unit Gm that calibration aims at here: Cr Vth / (N dVref T)."""
+    return GM_PER_FARAD * replica_capacitance(corner) / integrating_units(corner)
+
+
 def target_vtune(corner, window, sub_en=True):
-    """The vtune at which one unit's Gm meets the calibration target Gu = Cr Vth / (dVref T) here.
+    """The vtune at which one unit's Gm meets the calibration target Gu = Cr Vth / (N dVref T) here.
 
     Where the target lies beyond the unit's Gm over the window, calibration would end at that end of
     its range: the window's end is returned and a line 'vtune_at_window_end = 1' is printed, so the
     bench's figures are those of the channel as it would be, and the miss is visible.
     """
-    target = GM_PER_FARAD * replica_capacitance(corner)
+    target = gm_target(corner)
     vtunes = np.linspace(window[0], window[1], 12)
     gms = unit_gm(corner, vtunes, sub_en)
     if target > gms.max() or target < gms.min():

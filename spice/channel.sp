@@ -2,18 +2,18 @@
 .subckt channel vdd vss in outp outn iref clk rst_n cal_en sub_en done code5 code4 code3 code2 code1 code0
 
 * Bias
-xbias vdd vss iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn bias
+xbias vdd vss iref ib_csa ib_servo ib_shaper ib_replica ib_dac ib_cmp vref vcm1 vcm2 vrefp vrefn vthp vthn vdref bias
 
 * Front end: CSA with pole-zero copies into node 1, and its baseline servo
 xcsa vdd vss in csa_out vg pzp pzn vref ib_csa csa
 xservo vdd vss csa_out vref vg ib_servo servo
 
 * Shaper
-xshaper vdd vss pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper shaper
+xshaper vdd vss pzp pzn outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper
 
 * Calibration: tune DAC, replica and comparator
 xdac vdd vss code0 code1 code2 code3 code4 code5 vtune ib_dac tune_dac
-xreplica vdd vss vtune sub_en vcm2 vrefp vrefn vthp vthn rep_rst rep_int rep_chop ib_replica rep_outp rep_outn replica
+xreplica vdd vss vtune sub_en vcm2 vrefp vrefn vthp vthn rep_rst rep_int rep_chop ib_replica rep_outp rep_outn vdref replica
 xcmp vdd vss rep_outp rep_outn vcm2 sample strobe cmp_outp cmp_outn ib_cmp comparator
 
 * Digital inputs through kit buffers into the logic

@@ -1,5 +1,5 @@
 * Replica: two chopped units integrating dVref onto a copy of shaper node 2
-.subckt replica vdd vss vtune sub_en vcm2 vrefp vrefn vthp vthn rst int chop ib outp outn
+.subckt replica vdd vss vtune sub_en vcm2 vrefp vrefn vthp vthn rst int chop ib outp outn vdref
 
 * Control complements (kit inverters, from the logic's buffered outputs)
 xinvc chop_b chop vdd vss sg13g2_inv_1
@@ -24,30 +24,30 @@ xsb2n inb chop vrefp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 xsb2p inb chop_b vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The two integrating units
-xgma vdd vss ina inb uop uon vtune ctl sub_en ibu transconductor
-xgmb vdd vss ina inb uop uon vtune ctl sub_en ibu transconductor
+xgma vdd vss ina inb uop uon vtune ctl sub_en ibu vdref transconductor
+xgmb vdd vss ina inb uop uon vtune ctl sub_en ibu vdref transconductor
 
 * Output dummies: with the two above, node 2's ten unit outputs. Unbiased (ib at vss, sources off): biased
 * ones carry their output conductance onto Cr, which eight of them made a 12% leak of the integral; their
 * leakage (a few nA) is chopped away with the units' offsets
-xdo1 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo2 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo3 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo4 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo5 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo6 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo7 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
-xdo8 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss transconductor
+xdo1 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo2 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo3 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo4 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo5 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo6 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo7 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+xdo8 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
 
 * Cr's common mode, sensed on Cr like node 2's
 xcm vdd vss outp outn vcm2 ctl ibu cmfb
 
 * Input dummies: node 2's five unit inputs (G12 and G22) on Cr; their outputs shorted, held by their own cmfb
-xdi1 vdd vss outp outn dump dump vtune ctld sub_en ibd transconductor
-xdi2 vdd vss outp outn dump dump vtune ctld sub_en ibd transconductor
-xdi3 vdd vss outp outn dump dump vtune ctld sub_en ibd transconductor
-xdi4 vdd vss outp outn dump dump vtune ctld sub_en ibd transconductor
-xdi5 vdd vss outp outn dump dump vtune ctld sub_en ibd transconductor
+xdi1 vdd vss outp outn dump dump vtune ctld sub_en ibd vdref transconductor
+xdi2 vdd vss outp outn dump dump vtune ctld sub_en ibd vdref transconductor
+xdi3 vdd vss outp outn dump dump vtune ctld sub_en ibd vdref transconductor
+xdi4 vdd vss outp outn dump dump vtune ctld sub_en ibd vdref transconductor
+xdi5 vdd vss outp outn dump dump vtune ctld sub_en ibd vdref transconductor
 xcmd vdd vss dump dump vcm2 ctld ibd cmfb
 xcd1 dump vss cap_cmim w=39.58u l=39.58u     ; with xcd2 the ten outputs' loop sees node 2's 4.7 pF: a few fF rang at 18 MHz
 xcd2 dump vss cap_cmim w=39.58u l=39.58u
