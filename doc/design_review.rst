@@ -1,42 +1,167 @@
-Second review of the plan: cases
-==================================
+Design review
+=============
 
-Cases found by reading the plan and the specification, each worked through the design as built. Runs
-named ``BENCH tt`` were made with ``signoff sim signoff/lugsail.toml BENCH --corner tt`` on the
-schematics.
+The plan was reviewed twice by reading: once before any circuit was drawn (R1 to R11), once for the unit
+transconductor's second cut after the first channel ran (R12 to R20). A third set of cases (C1 to C3) came
+from a later reading of the plan and the specification. Each row gives the failing case as found, its
+severity, what the design does about it, and the run or test that covers it. Runs are named by bench and
+corner (``signoff sim signoff/lugsail.toml BENCH --corner CORNER``); every figure below is from the
+schematic. Nothing is drawn or extracted yet and the channel model is not built, so no figure here is
+extracted or from the model. "Open" means the row's figure is not met yet and stands in signoff/pending.
+
+Severity: *serious* breaks a binding row at some corner; *moderate* eats a budget or hides a failure from
+a bench; *minor* makes a figure hard to read.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 26 7 31 32
 
-   * - case
+   * - id
      - failing case
      - severity
      - fix, or the reason for none
-     - test or run that covers it
-   * - 1
-     - A 40 fC pulse lifts node 1's common mode by about 90 mV (650 fC a side on 7.2 pF). With G12's
-       output sources at a fixed current, only a slow small-signal loop removes it; G12's mirrors rail
-       and peaking time and INL come to depend on the charge.
+     - run or test that covers it
+   * - R1
+     - The pole-zero copy Mz leaves saturation when out sits less than 0.2 V above node 1: at 85 C and
+       40 fC it delivers 15 to 20% short (gain, tp and INL move with charge).
      - serious
-     - All of each unit's source current is under the cmfb's control and the unit has a 0.5 uA floor
-       sink: a positive CM step turns G12's sources off and its sinks (2.5 uA a side) remove 650 fC in
-       about 0.3 us, with no standing current added to node 1 (no noise added at rest). Class-AB sinks
-       as such were not built.
-     - channel tt: tp 1.014 us at 40 fC against 1.003 us at 2 fC, INL 0.86%; cmfb_loop tt: node 1
-       loop 89 deg
-   * - 2
-     - Swapping the replica's input and output together while it integrates adds the charge of the
-       unit's input and output capacitance to the integral: calibration biased by 2 to 4%.
+     - Node 1 on its own level vcm1 (0.3785 V) and vref at 0.5825 V, so out less node 1 is 0.2 V at rest;
+       the CSA holds its gain up to vref + 0.2 V at 1.08 V and 0 C. Rows of our own: csa_headroom,
+       mz_ratio, csa_gain, csa_gain_top.
+     - csa_loop at tt, ss_hot, ff_cold, ss_cold: out less node 1 0.2032, 0.2002, 0.2048, 0.2037 V; Mz
+       against 32 Mf within 0.99, 1.37, 1.11, 0.88% over rest, step and tail. csa_gain ss_cold: 72.3 dB
+       at vref + 0.2 V. At the hot crossings 0.192 V (doc/crossings.md, listed).
+   * - R2
+     - A single-ended charge steps node 1's common mode by ~90 mV and moves G21's Gm by 20 to 35%.
+     - serious
+     - The level shifts hold every unit's triode-drain CM at vdref, so the input CM reaches the triode
+       only through the shifts' finite loop gain; node 1's class-AB sink removes the step (R12).
+     - gm_unit at every corner: gm_cm_pct_per_100mv (limit 0.5) STATUS_R2; channel: tp at 2 and 40 fC
+       STATUS_TP2_40. Open while gm_cm_pct_per_100mv is missed.
+   * - R3
+     - Replica and shaper units at different input CMs: cmfb offsets read into w0 by 2.5 to 4.2%.
+     - serious
+     - Replica inputs and Cr on vcm2 like node 2; the unit's Gm at vcm1 and vcm2 compared directly; the
+       mismatch bench reads the replica's Gu/Cr against the shaper's w0 with every cmfb in.
+     - gm_unit: gm_vcm1_vcm2_pct STATUS_R3; gm_ratio tt, 30 samples: STATUS_GMRATIO
+   * - R4
+     - An untailed subthreshold pair summed the wrong way doubles a3; a tailed one saturates.
+     - serious
+     - Untailed pair, gates from the opposite input through the shifts, drains crossed, so its a3 opposes
+       the triode's and its a1 adds; sub_en opens its source switch. The kit's drain-driven triode pair
+       turned out to have almost no a3 to cancel (doc/failures.md, second cut of the unit).
+     - gm_compensation tt: STATUS_COMP. The planted fault replica_shift_bulk (tests/faults/) is caught by
+       the hd3 row.
+   * - R5
+     - No CM control reached the units and the replica was unbiased.
+     - serious
+     - Every unit has cmc; each cmfb drives every unit on its node pair; the replica has ib, vcm2 and a
+       cmfb on Cr and one on its input dummies.
+     - startup at every corner (levels after a ramp, bias_error_pct 0.45, 0.84, 0.17, 0.76 at tt, ss_hot,
+       ff_cold, ss_cold); cmfb_loop at every corner: STATUS_CMFB
+   * - R6
+     - The replica works at another operating point than the shaper, and Cr lacks node 2's loads.
+     - serious
+     - dVref 67.1 mV and Vth 201.8 mV (ratio 3.006, startup tt); Cr is node 2's MIMs with node 2's ten
+       unit outputs and five unit inputs as dummies and the detector's nominal 100 fF; the comparator
+       samples Cr only at the decision, so its input is off Cr while it integrates; no trim of Cr.
+     - channel at tt, ss_hot, ff_cold, ss_cold: STATUS_TP
+   * - R7
+     - Gating the search's clock at done blocks a re-run and an abort leaves a partial code.
      - moderate
-     - Already in the search: one held cycle at the chop, in which Cr is disconnected and the unit's
-       outputs are parked at vcm2 (10 cycles a bit, within 64).
-     - ``make sar-test``: the check "hold at the chop"; channel tt: cal_cycles 62
-   * - 3
-     - The peak detector's load is part of C2 but has no stated value or range; a chip load 250 fF
-       above the bench's would lengthen tp by about 3.4%, which calibration cannot see.
+     - Synchroniser, state and done on the free clock; a result register drives the DAC when no search
+       runs.
+     - ``make sar-test`` (tb/sar_tb.sv): re-run after done, abort at each bit, cal_en through reset;
+       failures = 0. The self-checking bench around the model is not built (pending).
+   * - R8
+     - Reset pole, I0 and the bench length were inconsistent (tau 43 us at 0 C, 10 to 25 min a corner).
      - moderate
-     - Interface condition: 100 fF a side nominal, tolerance +-50 fF a side (README); the replica carries
-       the nominal's copy (50 fF a side on half of node 2). The channel run at both ends of the
-       tolerance is not made yet and is listed in signoff/pending.
-     - signoff/pending: lugsail-channel-load
+     - Pole (I_leak + I0)/(n Ut Cf) >= 40 krad/s; I0 0.3 to 0.6 nA; charges 40 to 2 fC descending 25 us
+       apart; the clock stops after done. Row of our own: reset_pole.
+     - csa_loop: reset pole 85, 601, 101, 72 krad/s and I0 0.41, 0.44, 0.45, 0.34 nA at tt, ss_hot,
+       ff_cold, ss_cold; channel bench time per corner in the README.
+   * - R9
+     - Shaper noise under-budgeted: ss_hot ENC 410 e against 400.
+     - serious
+     - N = 32, Gu 2.4 uS, C1 7.2 pF, C2 4.8 pF; the unit's noise factor measured and budgeted (R13, R15).
+     - enc tt and ss_hot: STATUS_ENC
+   * - R10
+     - Small triode devices for a small vtune load give 1.5 to 2.5% (3 sigma) of Gm-ratio mismatch.
+     - moderate
+     - Triode devices 15 um^2 each (w 0.5 um, l 30 um); the DAC buffer is sized for the vtune load.
+     - gm_ratio tt sigma (R17); dac_loop ss_cold: phase margin and settling within the 500 ns clock
+   * - R11
+     - A chop in an odd integration leaves a fifth of the replica's offset.
+     - moderate
+     - 3 + 3 integrating cycles with a held cycle at the chop, 10 cycles a bit.
+     - channel: cal_cycles STATUS_CYCLES; ``make sar-test``
+   * - R12
+     - Node 1's CM step outlives the pulse at the second cut's lower branch currents (1.1 to 1.6 us).
+     - serious
+     - Class-AB CM sink on node 1 (NMOS pair, off at rest), turned on about nUt ln 5 above vcm1 by its own
+       comparison with vcm1, several uA when on.
+     - gm_unit: gm_cm_step_pct STATUS_STEP; channel tp at 2 and 40 fC and INL at every corner.
+   * - R13
+     - The second cut's noise rules still allowed F of 5 to 7.
+     - serious
+     - Branch bias I/Gu 0.15 V; output sources degenerated by 900 kOhm rppd; inputs on the triode drains.
+     - gm_unit: unit_noise_factor at 30 kHz, 160 kHz, 1 MHz STATUS_F; enc at tt and ss_hot (R9)
+   * - R14
+     - The cmfb's sense pairs lose their tail at vcm2 = 0.5 V, 1.08 V, 0 C.
+     - moderate
+     - vcm2 at 0.40 V; sense degeneration 30 kOhm.
+     - cmfb_loop ss_cold; startup ss_cold; channel ss_cold operating point
+   * - R15
+     - A 1 MHz noise factor does not bound the ENC (1/f and node 1's band).
+     - serious
+     - F reported at three frequencies; gate area of the output and cmfb control devices for 1/f; the ENC
+       breakdown from the same .noise run.
+     - gm_unit (F at three frequencies); enc tt and ss_hot: enc_csa_e, enc_parallel_e, enc_shaper_e
+   * - R16
+     - Triode gates that follow the input CM leave the body term: G21 and the replica 5 to 15% apart.
+     - serious
+     - Triode gates on vtune, every triode-drain CM at the shared vdref.
+     - gm_unit: gm_vcm1_vcm2_pct STATUS_R3; channel tp at every corner
+   * - R17
+     - The replica's mismatch reading spread 8% sigma against the shaper's 0.5%, unexplained.
+     - serious
+     - The bench reads a known answer first; the cause is in doc/failures.md (calibration).
+     - STATUS_R17
+   * - R18
+     - The strobe met the end of integration (about 2 mV late, 1% of Gm), and Cr was trimmed at tt to
+       hide it.
+     - moderate
+     - The comparator samples the held Cr in the decide cycle and the strobe comes on the falling clock
+       edge half a cycle later, so no cycle is added; Cr untrimmed.
+     - channel: cal_cycles and tp at every corner; cmp_offset tt; ``make sar-test``
+   * - R19
+     - The pre-calibration pulse landed in the start-up transient.
+     - minor
+     - The pre-calibration pulse comes after the start-up has settled.
+     - channel: tpeak_precal_us STATUS_PRECAL
+   * - R20
+     - INL mixed in the earlier pulses' tails (baseline moved about 1% of full scale).
+     - moderate
+     - Each amplitude is its peak less the baseline just before its pulse; the residual 25 us after 40 fC
+       is its own figure, baseline_shift_mv.
+     - lugsail/tests/test_channel_post.py (a known drifting baseline); channel: inl and baseline_shift_mv
+       STATUS_BASELINE
+   * - C1
+     - A 40 fC pulse lifts node 1's CM by 650 fC a side; the single G12 unit cannot remove it at a
+       low-noise current, and raising its current costs ENC.
+     - serious
+     - As suggested: the class-AB sink of R12, off at rest, so it adds no noise at rest.
+     - as R12
+   * - C2
+     - Swapping the replica's input and output together while it integrates adds the unit's input and
+       output charge to the integral: calibration 2 to 4% off.
+     - moderate
+     - One held cycle at the chop, Cr disconnected and the units parked on followers of Cr's own voltage
+       (10 cycles a bit, within 64).
+     - ``make sar-test`` (hold at the chop); channel: cal_cycles
+   * - C3
+     - The peak detector's load is part of C2 but had no value or range; 300 fF instead of 50 fF moves tp
+       by 3.4%, unseen by calibration.
+     - moderate
+     - Interface condition: 100 fF a side nominal, +-50 fF (README); the replica carries the nominal copy.
+     - ``make channel-load`` (channel tt at 50 and 150 fF a side): STATUS_LOAD
