@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl channel check test sar-test signoff pending clean
+.PHONY: setup rtl channel channel-load gm-ratio-known check test sar-test signoff pending clean
 
 setup: $(BUILD)/.setup
 
@@ -23,6 +23,17 @@ $(BUILD)/sar.vvp: rtl/sar.sv
 # The whole channel at the typical corner, with the search acting through d_cosim
 channel: setup rtl
 	$(SIGNOFF) sim signoff/lugsail.toml channel --corner tt
+
+# The channel at both ends of the peak detector's load tolerance (50 and 150 fF a side)
+channel-load: setup rtl
+	$(SIGNOFF) sim signoff/lugsail.toml channel --corner tt --at cdet=50f,150f --out $(BUILD)/channel-load
+
+# The Gm-ratio bench's own known answer: Cr x 1.05 must move ratio_error_pct by -5 +- 0.3 (the deck prints
+# no ratio figure otherwise)
+gm-ratio-known: setup
+	$(SIGNOFF) sim signoff/lugsail.toml gm_ratio --corner tt --samples 0 -j 1 --out $(BUILD)/gm-ratio-known | tee $(BUILD)/gm-ratio-known.log
+	grep -q 'known_shift_pct' $(BUILD)/gm-ratio-known.log
+	grep -Eq 'ratio_error_pct=[-+0-9]' $(BUILD)/gm-ratio-known.log
 
 test: setup sar-test
 	$(PYTHON) -m pytest -q lugsail

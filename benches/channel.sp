@@ -13,10 +13,11 @@ iiref refsup iref dc 10u
 rrefsrc iref 0 10meg
 crefsrc iref 0 0.5p
 
-* PIN diode and the peak detector's load
+* PIN diode and the peak detector's load, 100 fF +-50 fF a side (the replica copies the nominal)
+.param cdet=100f
 xdet in detector
-cloadp outp 0 100f
-cloadn outn 0 100f
+cloadp outp 0 {cdet}
+cloadn outn 0 {cdet}
 
 * Test charges drawn from the diode's cathode as 10 ns pulses. 20 fC at code 32 once the start-up has
 * settled (the first microseconds after the operating point move the baseline by ~10 mV), then 40 to 2 fC

@@ -1,11 +1,12 @@
-"""Phase margin of every common-mode loop: shaper node 1, shaper node 2 and the replica's Cr.
+"""Phase margin of every common-mode loop: shaper node 1, shaper node 2, the replica's Cr and the
+replica's input dummies (their shorted outputs on their own cmfb).
 
 Each loop is broken at its cmfb's output: ctl stays on the cmfb (driving node) and the units' cmc
 gates move to the load side of a Middlebrook probe. The shaper and replica netlists are read from
 spice/ and rewired here, so the bench follows them. The shaper runs at the vtune that calibration
 would reach at this corner; the replica integrates (int high, rst and chop low).
-Figures: pm_deg (worst of the three), pm_node1_deg, pm_node2_deg, pm_replica_deg, and their
-unity-gain frequencies in MHz.
+Figures: pm_deg (worst of the four), pm_node1_deg, pm_node2_deg, pm_replica_deg,
+pm_replica_dummies_deg, and their unity-gain frequencies in MHz.
 """
 
 import re
@@ -64,26 +65,30 @@ def shaper_loop(corner, vtune, ctl):
     return loop.margin(corner, circuit, f"cm_{ctl}", [(ctl, f"{ctl}_load", 1)], fstart=1.0, fstop=1e9)
 
 
-def replica_loop(corner, vtune):
+def replica_loop(corner, vtune, ctl):
+    """The replica's loop on ctl: Cr's cmfb (ctl) or the input dummies' cmfb on their shorted outputs (ctld)."""
     _, lines = body(corner.root / "spice/replica.sp", "replica")
     # the unit's inputs both at vcm2 and 10 MOhm across Cr hold the integrator's differential DC,
     # which would otherwise run to a rail; a differential resistor leaves the common mode alone
-    lines = rewire(lines, "transconductor", "ctl", "ctl_load",
+    lines = rewire(lines, "transconductor", ctl, f"{ctl}_load",
                    {"ib": "ib_replica", "vrefp": "vcm2", "vrefn": "vcm2"})
+    moved = sum(f"{ctl}_load" in line for line in lines)
+    if moved == 0:
+        raise ngspice.SimulationError(f"no unit of the replica takes {ctl}")
     circuit = "\n".join([
         corner.preamble(stdcells=True), tuning.bias_block({"ib_replica"}), "vvss vss 0 0",
         f"vvt vtune 0 {vtune:.6f}", "vsub sub_en 0 {vdd}",
         "vrst rst 0 0", "vint int 0 {vdd}", "vchop chop 0 0", "rdiff outp outn 10meg",
-        "* replica body, its unit's cmc moved to the probe's load side", *lines,
-        "vbrk0 ctl_load ctl dc 0 ac {av0}", "ibrk0 0 ctl dc 0 ac {ai0}"])
-    return loop.margin(corner, circuit, "cm_replica", [("ctl", "ctl_load", 1)], fstart=1.0, fstop=1e9)
+        "* replica body, its units' cmc moved to the probe's load side", *lines,
+        f"vbrk0 {ctl}_load {ctl} dc 0 ac {{av0}}", f"ibrk0 0 {ctl} dc 0 ac {{ai0}}"])
+    return loop.margin(corner, circuit, f"cm_replica_{ctl}", [(ctl, f"{ctl}_load", 1)], fstart=1.0, fstop=1e9)
 
 
 def main():
     corner = ngspice.Corner()
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
     found = {"node1": shaper_loop(corner, vtune, "ctl1"), "node2": shaper_loop(corner, vtune, "ctl2"),
-             "replica": replica_loop(corner, vtune)}
+             "replica": replica_loop(corner, vtune, "ctl"), "replica_dummies": replica_loop(corner, vtune, "ctld")}
     for key, (pm, unity) in found.items():
         print(f"pm_{key}_deg = {pm:.2f}")
         print(f"ugf_{key}_mhz = {unity / 1e6:.4f}")

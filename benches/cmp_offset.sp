@@ -1,12 +1,13 @@
-cmp_offset: comparator input offset by a slow differential ramp through repeated strobes
-* inn sits at vcm2 (0.45 V); inp ramps from 0.45 V - 5 mV to 0.45 V + 5 mV over 250 strobes at 4 MHz
-* (0.04 mV a strobe). Both inputs are the replica's 2.4 pF capacitors, fed through 10 k.
-* The decision is read at the end of each strobe; the offset is the input difference at the
-* strobe edge where outp first goes high, less half a step (the middle of the bracket).
-* Figures: offset_mv; delay_ns (strobe 50% to outp 50% at the flipping strobe, overdrive within
-* one step: the slow case); delay_1mv_ns (strobe to the StrongARM's decision, ~1 mV past the
-* flip). No figure is printed unless exactly one flip from low to high is found.
-.param tper=250n thigh=125n nstb=250 vspan=10m
+cmp_offset: comparator input offset by a slow differential ramp through repeated decisions
+* inn sits at vcm2 (0.40 V); inp ramps from 0.40 V - 5 mV to 0.40 V + 5 mV over 250 decisions (0.04 mV
+* each). Both inputs are the replica's Cr (two of node 2's MIMs a side), fed through 10 k. Each decision
+* copies the search's decide cycle at 2 MHz: sample high for one 500 ns cycle, the strobe rising on its
+* falling clock edge 250 ns later and high for one cycle. The decision is read at the end of the strobe;
+* the offset is the input difference at the strobe where outp first goes high, less half a step.
+* Figures: offset_mv; delay_ns (strobe 50% to outp 50% at the flipping decision, overdrive within one
+* step: the slow case); delay_1mv_ns (strobe to the StrongARM's decision, ~1 mV past the flip). No
+* figure is printed unless exactly one flip from low to high is found.
+.param tper=1u nstb=250 vspan=10m vlevel=0.40
 .param tramp={nstb*tper}
 .options method=gear reltol=1e-4
 
@@ -15,33 +16,39 @@ vdd vdd 0 {vdd}
 iib vdd ib 1u
 rib vdd ib 50meg
 
-* inputs: ramp and fixed level, each into the replica's 2.4 pF through 10 k
-vsp sp 0 pwl(0 {0.45-vspan/2} {tramp} {0.45+vspan/2})
-vsn sn 0 0.45
+* inputs: ramp and fixed level, each into Cr through 10 k; vcm is the bias block's vcm2 tap (~20 k)
+vsp sp 0 pwl(0 {vlevel-vspan/2} {tramp} {vlevel+vspan/2})
+vsn sn 0 {vlevel}
 rsp sp inp 10k
 rsn sn inn 10k
-xcrp inp 0 cap_cmim w=40u l=40u
-xcrn inn 0 cap_cmim w=40u l=40u
+xcrp1 inp 0 cap_cmim w=39.58u l=39.58u
+xcrp2 inp 0 cap_cmim w=39.58u l=39.58u
+xcrn1 inn 0 cap_cmim w=39.58u l=39.58u
+xcrn2 inn 0 cap_cmim w=39.58u l=39.58u
+vcms cms 0 {vlevel}
+rcm cms vcm 20k
+ccm vcm 0 1p
 
-* strobe through a kit buffer (~100 ps edges); first rising edge at tper/2
-vck ck0 0 pulse(0 {vdd} {tper/2} 100p 100p {thigh-100p} {tper})
+* sample and strobe through kit buffers (~100 ps edges), as from the logic in the channel
+vsm sm0 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
+xbsm sample sm0 vdd 0 sg13g2_buf_1
+vck ck0 0 pulse(0 {vdd} {tper/4} 100p 100p {tper/2-100p} {tper})
 xbck clk ck0 vdd 0 sg13g2_buf_1
 * outputs into kit buffers, as in the channel
 xbo1 bo1 outp vdd 0 sg13g2_buf_1
 xbo2 bo2 outn vdd 0 sg13g2_buf_1
 
-xdut vdd 0 inp inn clk outp outn ib comparator
+xdut vdd 0 inp inn vcm sample clk outp outn ib comparator
 
 .save v(inp) v(inn) v(outp) v(clk) v(xdut.oa)
 
 .control
 set num_threads=1
-let tper = 250n
-let thigh = 125n
+let tper = 1u
 let nstb = 250
-tran 0.5n 62.5u
+tran 1n 250u
 set tranplot = $curplot
-* decisions and inputs on a 0.5 ns grid (the strobe's edges are at known times)
+* decisions and inputs on a 1 ns grid (the strobe's edges are at known times)
 linearize v(outp) v(inp) v(inn) v(clk)
 let vth = 0.5*vecmax(v(clk))
 set vths = $&vth
@@ -49,8 +56,8 @@ let dec = vector(nstb)
 let vd = vector(nstb)
 let k = 0
 while k < nstb
-  let ir = floor((tper/2 + k*tper + 0.2n)/0.5n + 0.5)
-  let ie = floor((tper/2 + k*tper + thigh - 2n)/0.5n + 0.5)
+  let ir = floor((tper/4 + k*tper + 0.2n)/1n + 0.5)
+  let ie = floor((tper/4 + k*tper + tper/2 - 2n)/1n + 0.5)
   let dec[k] = v(outp)[ie] gt vth
   let vd[k] = v(inp)[ir] - v(inn)[ir]
   let k = k + 1
@@ -71,13 +78,13 @@ end
 if nflip = 1 & kf > 0 & dec[0] < 0.5
   let off = 1e3*(vd[kf] + vd[kf-1])/2
   echo "offset_mv = $&off"
-  let tr = tper/2 + kf*tper - 1n
-  let tw = tr + thigh
+  let tr = tper/4 + kf*tper - 2n
+  let tw = tr + tper/2
   set tr0 = $&tr
   set tw0 = $&tw
   let kd = kf + 25
-  let tr = tper/2 + kd*tper - 1n
-  let tw = tr + thigh
+  let tr = tper/4 + kd*tper - 2n
+  let tw = tr + tper/2
   set tr1 = $&tr
   set tw1 = $&tw
   set kds = $&kd

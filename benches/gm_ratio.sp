@@ -1,4 +1,4 @@
-* gm_ratio: replica 2 Gu/Cr against the shaper's w0, each unit its own instance, cmfbs in
+* gm_ratio: replica 2 Gu/Cr against the shaper's w0, each unit its own instance, cmfbs in; Cr x 1.05 as its known answer
 .include spice/shaper.sp
 .include spice/replica.sp
 
@@ -33,6 +33,10 @@ vrvn rvn vcm2 dc 0 ac 0.5 180
 lhold cr_p cr_n 1e6
 icrp 0 cr_p dc 0 ac 0
 icrn 0 cr_n dc 0 ac 0 180
+* known answer: these grow to 5% of Cr after the first reading, which must then fall by 1 - 1/1.05
+* (4.76%; ratio_error_pct itself moves by that share of k / w0)
+ckap cr_p 0 1e-18
+ckan cr_n 0 1e-18
 
 * The shaper and the replica share the bias block, so each is driven in its own analysis: driven
 * together, the shaper's 1 A into node 1 reached the replica through vcm2 and the bias mirrors, and
@@ -58,11 +62,10 @@ ac lin 1 $f0_text $f0_text
 let r = 1 / (v(cr_p) - v(cr_n))
 let k = 2 * pi * frequency / imag(r)
 let ratio_error = 100 * (k / $w0_text - 1)
-let k_value = k[0]
-let ratio_value = ratio_error[0]
-echo "ratio_error_pct = $&ratio_value"
-echo "w0_rad_s = $w0_text"
-echo "k_rad_s = $&k_value"
+let k_value = vecmax(real(k))
+let ratio_value = vecmax(real(ratio_error))
+set ratio_text = $&ratio_value
+set k_text = $&k_value
 
 alter @vrvp[acmag] = 0
 alter @vrvn[acmag] = 0
@@ -70,8 +73,29 @@ alter @icrp[acmag] = 0.5
 alter @icrn[acmag] = 0.5
 ac lin 1 $f0_text $f0_text
 let cr = imag(1 / (v(cr_p) - v(cr_n))) / (2 * pi * frequency)
-let cr_value = cr[0]
-
+let cr_value = vecmax(real(cr))
 echo "cr_farad = $&cr_value"
+
+let cr_added = 0.05 * cr_value
+alter ckap = $&cr_added
+alter ckan = $&cr_added
+alter @icrp[acmag] = 0
+alter @icrn[acmag] = 0
+alter @vrvp[acmag] = 0.5
+alter @vrvn[acmag] = 0.5
+ac lin 1 $f0_text $f0_text
+let r5 = 1 / (v(cr_p) - v(cr_n))
+let k5 = 2 * pi * frequency / imag(r5)
+let shift = vecmax(real(100 * (k5 / $w0_text - 1))) - $ratio_text
+let reading = vecmax(real(100 * (k5 / $k_text - 1)))
+echo "known_shift_pct = $&shift"
+echo "known_reading_pct = $&reading"
+echo "w0_rad_s = $w0_text"
+echo "k_rad_s = $k_text"
+if abs(reading + 5) <= 0.3
+  echo "ratio_error_pct = $ratio_text"
+else
+  echo "ERROR: Cr x 1.05 moved the reading by $&reading %, not -5 +- 0.3: no ratio figure"
+end
 .endc
 .end

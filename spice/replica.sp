@@ -12,6 +12,7 @@ xbn1 pbr ib vss vss sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.
 xbp0 pbr pbr vdd vdd sg13_lv_pmos w=16u l=8u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u        ; reference, 0.5 uA a 4u/8u finger
 xbpu ibu pbr vdd vdd sg13_lv_pmos w=24u l=8u ng=6 as=4.7p ad=4.7p ps=27.6u pd=27.6u         ; 3 uA: the two integrating units and Cr's cmfb
 xbpd ibd pbr vdd vdd sg13_lv_pmos w=48u l=8u ng=12 as=9.2p ad=9.2p ps=54.1u pd=54.1u        ; 6 uA: the five input dummies and their cmfb
+xbpo ibo pbr vdd vdd sg13_lv_pmos w=64u l=8u ng=16 as=12.2p ad=12.2p ps=71.8u pd=71.8u      ; 8 uA: the eight output dummies
 
 * Input chopper: ina = vrefp, inb = vrefn while chop is low; crossed while chop is high
 xsa1n ina chop_b vrefp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,17 +28,18 @@ xsb2p inb chop_b vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 xgma vdd vss ina inb uop uon vtune ctl sub_en ibu vdref transconductor
 xgmb vdd vss ina inb uop uon vtune ctl sub_en ibu vdref transconductor
 
-* Output dummies: with the two above, node 2's ten unit outputs. Unbiased (ib at vss, sources off): biased
-* ones carry their output conductance onto Cr, which eight of them made a 12% leak of the integral; their
-* leakage (a few nA) is chopped away with the units' offsets
-xdo1 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo2 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo3 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo4 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo5 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo6 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo7 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
-xdo8 vdd vss vcm2 vcm2 uop uon vtune vdd sub_en vss vdref transconductor
+* Output dummies: with the two above, node 2's ten unit outputs, biased like node 2's and on Cr's cmfb.
+* A biased unit's output is ~109 fF a side against ~16 fF for one with its feeds and sources off (the
+* drain loop's Miller charge), so only biased dummies keep Cr a copy of node 2. Their output conductance
+* (~6 nS a side each) leaks the integral by T/2tau ~1.5%, where node 2 sees it beside G22's 4 Gu
+xdo1 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo2 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo3 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo4 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo5 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo6 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo7 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
+xdo8 vdd vss vcm2 vcm2 uop uon vtune ctl sub_en ibo vdref transconductor
 
 * Cr's common mode, sensed on Cr like node 2's
 xcm vdd vss outp outn vcm2 ctl ibu cmfb
@@ -119,6 +121,7 @@ cwc2 cn vss 10f
 cwa ina vss 5f
 cwb inb vss 5f
 cwd dump vss 10f
+cwo ibo vss 10f
 cwk1 parkp vss 5f
 cwk2 parkn vss 5f
 .ends replica

@@ -200,6 +200,54 @@ tt a crossing of +1.8 mV read as not crossed, +2.8 mV as crossed, while the comp
 0.005 mV with a held input (cmp_offset tt, no mismatch). About 1% of Gm, calibrated out at tt with the
 Cr trim above. Not fixed: a strobe half a clock later would remove it.
 
+**The second-cut channel finds no operating point (channel tt, schematic).** With the second-cut unit
+every DC attempt falls through gmin and source stepping to a transient operating point, which stops with
+"timestep too small". The rppd vmax warnings in the log come from every unit on vdd, not only from the
+replica's dummies, and are not the cause. Attempts, each a scratch copy of the channel deck at tt:
+
+1. The bench's own guesses, updated to the new levels (node 1 at 0.38 V, node 2 and Cr at 0.40 V,
+   rep_outp/rep_outn at the reset levels 0.30/0.50 V, the CSA's first node), with and without a 1 TOhm
+   shunt on every node: no DC point, 9.5 minutes to fail.
+2. The same without the replica and comparator (resistors on their ports): no DC point either, but the
+   transient operating point finishes. The front end alone (CSA, servo, shaper, DAC at code 32) converges
+   at once from a servo guess vg = 0.22 V (in 0.271 V, csa_out 0.5825 V, vg 0.263 V, node 1 0.392 V,
+   node 2 0.410 V) and falls into a wrong state from vg = 0.26 V (csa_out 0.10 V).
+3. A nodeset on all of the channel's 1221 nodes, taken from the converged front end and from the
+   replica and comparator in reset: still no DC point (8.6 minutes). Starting the transient from the
+   same values as initial conditions (uic) puts the CSA at its rail within 10 ns (csa_out 1.15 V, node
+   1+ 1.1 V), from which the servo recovers by about 0.3 mV/us; a supply ramp from zero leaves the CSA's
+   input below ground and its output at vss for the 30 us simulated.
+
+The channel also runs 3.7 us of simulated time a minute from the uic start (12 us in 3.2 minutes),
+against 44 us a minute for the first cut, so one channel run (198 us) would take about 55 minutes on
+one core. Not fixed: the next step is to find which of the digital boundary's states at time zero
+(bridged logic outputs, kit buffers, the DAC's switch tree) breaks Newton, since the same analog
+blocks converge on their own, and to find where the new unit's local loops hold the time step down.
+
+## Calibration
+
+**The replica's output dummies floated.** Cause: the eight output dummies had ib at vss and cmc at
+vdd, but their error amplifiers' outputs were left to leakage: gp settled at ~0.45 V, each feed sank
+~0.13 uA from Cr, and Cr's operating point fell to 0.04 V (replica alone, reset released, tt). Cutting
+every path (vtune, sub_en and ib at vss, cmc at vdd) leaves ~16 pA, but an unbiased unit's output is
+~16 fF a side against ~109 fF for a biased one (the drain loop's Miller charge, 100 kHz to 10 MHz,
+scratch admittance deck at tt), which would leave Cr ~12% short of node 2 per MIM. Fix: the dummies
+are biased like node 2's units (inputs at vcm2, 1 uA each from the replica's own mirror, cmc on Cr's
+cmfb, so that loop drives ten units like node 2's). Their output conductance (~6 nS a side each) leaks
+the integral by T/2tau ~1.5%, a systematic in the budget's replica-to-shaper line. The replica alone
+then converges with Cr at the reset levels (0.300/0.501 V).
+
+**The first cut's 8% sigma in gm_ratio.** Cause: that bench drove the shaper's 1 A into node 1 and
+the replica's dVref in one ac analysis. Both hang on one bias block, so node 1's large ac swing
+reached the replica through vcm2 and the bias mirrors; with no mismatch the two sides cancel, and
+under mismatch the replica turned it into a differential current at f0 comparable with its own
+response, which is why its reading spread 8% while the shaper's w0 (read alone) spread 0.5%. Fix:
+each is driven in its own analysis. The bench now reads its own known answer in every run: after the
+reading, 5% of Cr (measured in the same run) is added a side, and the reading must fall by
+1 - 1/1.05 (-5 +- 0.3%); otherwise no ratio figure is printed. At tt: Cr 5.23 pF a side, the reading
+moves by -4.763% and ratio_error_pct by -4.651 points (k/w0 = 0.977), and ratio_error_pct is -2.34%
+with no mismatch (gm_ratio tt, schematic; make gm-ratio-known).
+
 ## Corners
 
 **The unit transconductor at 1.08 V.** Cause: the PMOS pair's sources sit about 0.45 to 0.5 V above its
