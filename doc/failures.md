@@ -218,11 +218,18 @@ replica's dummies, and are not the cause. Attempts, each a scratch copy of the c
    1+ 1.1 V), from which the servo recovers by about 0.3 mV/us; a supply ramp from zero leaves the CSA's
    input below ground and its output at vss for the 30 us simulated.
 
+4. The same 1221-node nodeset with the logic's twelve outputs (code, rst, int, chop, sample, strobe,
+   done) replaced by sources at the reset state (code 32, rst high, the rest low): the DC operating
+   point converges at once (8 s, no stepping). With the output bridge's undefined level at 0 in place
+   of vdd/2 it still fails (8.6 minutes). So the analog blocks are consistent at the reset state and
+   the failure comes from the logic boundary at time zero, where the bridged outputs do not yet carry
+   the reset state.
+
 The channel also runs 3.7 us of simulated time a minute from the uic start (12 us in 3.2 minutes),
 against 44 us a minute for the first cut, so one channel run (198 us) would take about 55 minutes on
-one core. Not fixed: the next step is to find which of the digital boundary's states at time zero
-(bridged logic outputs, kit buffers, the DAC's switch tree) breaks Newton, since the same analog
-blocks converge on their own, and to find where the new unit's local loops hold the time step down.
+one core. Not fixed: the next step is to give the operating point the reset state on the logic's side of the
+bridges (the logic's outputs known before time zero), and to find where the new unit's local loops
+hold the time step down.
 
 ## Calibration
 
@@ -246,7 +253,11 @@ each is driven in its own analysis. The bench now reads its own known answer in 
 reading, 5% of Cr (measured in the same run) is added a side, and the reading must fall by
 1 - 1/1.05 (-5 +- 0.3%); otherwise no ratio figure is printed. At tt: Cr 5.23 pF a side, the reading
 moves by -4.763% and ratio_error_pct by -4.651 points (k/w0 = 0.977), and ratio_error_pct is -2.34%
-with no mismatch (gm_ratio tt, schematic; make gm-ratio-known).
+with no mismatch (gm_ratio tt, schematic; make gm-ratio-known). Under mismatch, with the biased
+dummies, the first 21 of the 30 fixed-seed samples give a mean of -2.41% and a sigma of 0.81%
+(-4.33 to -0.99%; gm_ratio tt, mismatch, schematic), against the budget's 0.4%: the spread is no longer
+the bench's, and the replica's two integrating units (one unit's Gm ~1.4% sigma) are its likeliest
+source.
 
 ## Corners
 
