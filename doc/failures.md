@@ -254,8 +254,8 @@ reading, 5% of Cr (measured in the same run) is added a side, and the reading mu
 1 - 1/1.05 (-5 +- 0.3%); otherwise no ratio figure is printed. At tt: Cr 5.23 pF a side, the reading
 moves by -4.763% and ratio_error_pct by -4.651 points (k/w0 = 0.977), and ratio_error_pct is -2.34%
 with no mismatch (gm_ratio tt, schematic; make gm-ratio-known). Under mismatch, with the biased
-dummies, the first 21 of the 30 fixed-seed samples give a mean of -2.41% and a sigma of 0.81%
-(-4.33 to -0.99%; gm_ratio tt, mismatch, schematic), against the budget's 0.4%: the spread is no longer
+dummies, the 30 fixed-seed samples give a mean of -2.49% and a sigma of 0.85% (-4.33 to -0.99%;
+gm_ratio tt, mismatch, schematic), against the budget's 0.4%: the spread is no longer
 the bench's, and the replica's two integrating units (one unit's Gm ~1.4% sigma) are its likeliest
 source.
 
