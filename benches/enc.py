@@ -46,8 +46,13 @@ def front_end(corner, code, vg_guess):
         "vsub sub_en 0 {vdd}", "xdet in detector", "cloadp outp 0 100f", "cloadn outn 0 100f",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         "* operating-point guesses near the working state (the CSA's loop and the common-mode loops)",
-        f".nodeset v(in)=0.27 v(csa_out)=0.53 v(vg)={vg_guess:g} v(xcsa.xamp.n1)=0.24 v(pzp)=0.38 v(pzn)=0.38 "
-        "v(outp)=0.40 v(outn)=0.40 v(xshaper.ab)=0"])
+        f".nodeset v(in)=0.27 v(csa_out)=0.58 v(vg)={vg_guess:g} v(xcsa.xamp.n1)=0.24 v(pzp)=0.38 v(pzn)=0.38 "
+        "v(outp)=0.40 v(outn)=0.40",
+        "* the CSA's bias filters, and node 1's loop near the state that Mz's hot current gives it (cmfb ctl1",
+        "* well above node 2's ctl2, the class-AB sink just conducting): guessing ctl1 at node 2's level or the",
+        "* sink off left gmin and source stepping in a state with the CSA railed at ss_hot",
+        ".nodeset v(xcsa.xamp.vbaf)=0.5 v(xcsa.xamp.vbpf)=0.8 v(xcsa.xamp.vbcf)=0.5",
+        ".nodeset v(xshaper.ctl1)=0.26 v(xshaper.ctl2)=0.19 v(xshaper.ab)=0.1"])
 
 
 def converging_front_end(corner, code):

@@ -1,7 +1,4 @@
 * Common-mode feedback for a node pair, gate-input sense
-* Sign: the pair's CM rises -> less sense-side current -> ctl rises -> the units' sources deliver less.
-* ctl is a diode of five copies of a unit's output source (PMOS and its rppd), so each unit source
-* carries a fifth of the ctl current at balance (2 uA / 5 = 0.4 uA, the triode's rest current).
 .subckt cmfb vdd vss sensp sensn vcm ctl ib
 
 * Bias from the 1 uA at ib
@@ -9,7 +6,7 @@ xmb ib ib vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52
 xmbp pb ib vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u             ; 1 uA into pb
 xmpb pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u             ; PMOS reference
 
-* Sense pairs, 1 uA tails
+* Sense pairs, 1 uA tails: the pair's CM rises -> less sense-side current -> ctl rises -> sources deliver less
 xta ta pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u
 xtb tb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u
 xa1 dd sensp sa1 vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u          ; 32 um^2: offset sigma ~0.7 mV
@@ -27,7 +24,7 @@ xmdv dv dv vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmm1 ctl dd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmm2 ctl dd vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ctl diode: five copies of the unit's output source
+* ctl diode: five copies of the unit's output source, so each unit source carries a fifth of ctl's 2 uA (0.4 uA)
 xc1 ctl ctl sc1 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc2 ctl ctl sc2 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc3 ctl ctl sc3 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

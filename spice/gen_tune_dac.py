@@ -17,8 +17,8 @@ The window is I_STRING x rppd x GAIN: it follows the rppd sheet (+-10% at wcs/bc
 from pathlib import Path
 
 # Window and grading
-V_LO = 0.620            # vtune at code 0, tt
-V_HI = 0.930            # vtune at code 63, tt
+V_LO = 0.608            # vtune at code 0, tt
+V_HI = 0.945            # vtune at code 63, tt
 V_T = 0.360             # unit Gm ~ (vtune - V_T), V_T 0.33 to 0.41 V over the corners
 CODES = 64
 GAIN = 2                # buffer gain, integer: feedback of GAIN equal rppd units (GAIN-1 above, 1 below)

@@ -1,8 +1,4 @@
-* Unit transconductor, second cut
-* Gm = (i(outp) - i(outn)) / (v(inp) - v(inn)), currents into the outputs: the triode pair's channel
-* conductance at vtune, with the inputs copied onto its drains at unity gain. The subthreshold pair's
-* a1 adds to Gm and its a3 (> 0) cancels the unit's own a3 (< 0, from the drain regulation's finite
-* gain at 1 MHz).
+* Unit transconductor: drain-driven triode pair with regulated feeds and a subthreshold compensation pair
 .subckt transconductor vdd vss inp inn outp outn vtune cmc sub_en ib vdref
 
 * Bias from the 1 uA at ib
@@ -11,8 +7,8 @@ xmbp pb ib vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.5
 xmpb pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u             ; PMOS reference, weak inversion
 
 * Triode pair: the V-I element, sources at vss, gates at vtune
-xtp tp vtune vss vss sg13_lv_nmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; 15 um^2, ~1.2 uS a side at vtune 0.75 V
-xtn tn vtune vss vss sg13_lv_nmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtp tp vtune vss vss sg13_lv_nmos w=0.3u l=18u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u          ; 5.4 um^2: its channel charge on tp is a third of 0.5/30's, the drain loop twice as fast
+xtn tn vtune vss vss sg13_lv_nmos w=0.3u l=18u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Regulated feeds: each triode's current comes straight from the opposite output
 xfp outn gp tp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 0.1 to 0.6 uA, weak inversion
@@ -33,13 +29,13 @@ xmgp gp ap vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xtan en pb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=21.8u pd=17.5u
 xan an inn en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xbn gn un en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xczp gp zp cap_cmim w=10u l=10u                                                              ; 150 fF and 100k: dominant pole with a zero
-xrzp zp vss vss rppd w=0.5u l=194u
+xczp gp zp cap_cmim w=8u l=8u                                                                ; 96 fF and 77k: dominant pole with a zero, no more than 1.2x closed-loop peaking
+xrzp zp vss vss rppd w=0.5u l=150u
 xman an an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgn gn an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xczn gn zn cap_cmim w=10u l=10u
-xrzn zn vss vss rppd w=0.5u l=194u
+xczn gn zn cap_cmim w=8u l=8u
+xrzn zn vss vss rppd w=0.5u l=150u
 
 * Triode-drain common mode: a replica chain from vdref (shift, then the sub pair's input shift) is held
 * at the shifted input common mode (the chain's centre), which sets the current of every shift so that
