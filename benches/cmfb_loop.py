@@ -82,11 +82,14 @@ def replica_loop(corner, vtune):
 def main():
     corner = ngspice.Corner()
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
-    found = {"node1": shaper_loop(corner, vtune, "ctl1"), "node2": shaper_loop(corner, vtune, "ctl2"),
-             "replica": replica_loop(corner, vtune)}
-    for key, (pm, unity) in found.items():
+    # each loop's figures as soon as it is measured, so a later loop's failure leaves the earlier ones read
+    found = {}
+    for key, measure_loop in (("node1", lambda: shaper_loop(corner, vtune, "ctl1")),
+                              ("node2", lambda: shaper_loop(corner, vtune, "ctl2")),
+                              ("replica", lambda: replica_loop(corner, vtune))):
+        pm, unity = found[key] = measure_loop()
         print(f"pm_{key}_deg = {pm:.2f}")
-        print(f"ugf_{key}_mhz = {unity / 1e6:.4f}")
+        print(f"ugf_{key}_mhz = {unity / 1e6:.4f}", flush=True)
     print(f"pm_deg = {min(pm for pm, _ in found.values()):.2f}")
     return 0
 

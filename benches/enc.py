@@ -28,13 +28,19 @@ GROUPS = [("parallel", lambda path: path.startswith(PARALLEL)),
 PULSE_AT = 2e-6
 
 
-# Guesses of the servo's vg for the operating point: Newton converges only from near the working
-# state of the CSA's loop, which moves with corner and leakage, so each is tried in turn. A 1 TOhm
-# shunt on every node (rshunt, noiseless) helps it; it adds 0.3 pA to the CSA input's 20 pA or more.
-VG_GUESSES = (0.26, 0.22, 0.20, 0.24, 0.28, 0.18, 0.30, 0.16)
+# Guesses for the operating point: Newton converges only from near the working state of the CSA's
+# loop, which moves with corner and leakage, so each is tried in turn: (in, csa_out, vg, node 1, CSA
+# first node or None). The first is the state that csa_loop finds at 85 C (node 1 held at vcm1); at
+# ss_hot the whole front end also has a latched solution (CSA railed, in near 0 V) that gmin and source
+# stepping fall into from the others. A 1 TOhm shunt on every node (rshunt, noiseless) helps; it adds
+# 0.3 pA to the CSA input's 20 pA or more.
+GUESSES = ((0.272, 0.5787, 0.2086, 0.3785, None),
+           *((0.27, 0.58, vg, 0.38, 0.24) for vg in (0.26, 0.22, 0.20, 0.24, 0.28, 0.18, 0.30, 0.16)))
 
 
-def front_end(corner, code, vg_guess):
+def front_end(corner, code, guess):
+    v_in, v_out, v_g, v_node1, v_n1 = guess
+    first = f" v(xcsa.xamp.n1)={v_n1:g}" if v_n1 is not None else ""
     bits = "\n".join(f"vd{bit} d{bit} 0 {corner.vdd if code >> bit & 1 else 0}" for bit in range(6))
     return "\n".join([
         corner.preamble("spice/shaper.sp", "benches/detector.inc"),
@@ -46,7 +52,7 @@ def front_end(corner, code, vg_guess):
         "vsub sub_en 0 {vdd}", "xdet in detector", "cloadp outp 0 100f", "cloadn outn 0 100f",
         ".options method=gear reltol=1e-4 rshunt=1e12",
         "* operating-point guesses near the working state (the CSA's loop and the common-mode loops)",
-        f".nodeset v(in)=0.27 v(csa_out)=0.58 v(vg)={vg_guess:g} v(xcsa.xamp.n1)=0.24 v(pzp)=0.38 v(pzn)=0.38 "
+        f".nodeset v(in)={v_in:g} v(csa_out)={v_out:g} v(vg)={v_g:g}{first} v(pzp)={v_node1:g} v(pzn)={v_node1:g} "
         "v(outp)=0.40 v(outn)=0.40",
         "* the CSA's bias filters, and node 1's loop near the state that Mz's hot current gives it (cmfb ctl1",
         "* well above node 2's ctl2, the class-AB sink just conducting): guessing ctl1 at node 2's level or the",
@@ -56,16 +62,16 @@ def front_end(corner, code, vg_guess):
 
 
 def converging_front_end(corner, code):
-    """The front end with the first vg guess from which ngspice finds a DC operating point (not a
+    """The front end with the first guess from which ngspice finds a DC operating point (not a
     transient one, which would leave the servo unsettled)."""
-    for guess in VG_GUESSES:
+    for guess in GUESSES:
         circuit = front_end(corner, code, guess)
         log = ngspice.run("\n".join(["* front-end operating point", circuit, ".control", "op",
                                      'echo "op_done = 1"', ".endc", ".end"]), corner.folder, "enc_op")
         if "Transient op started" not in log:
-            print(f"enc_vg_guess_v = {guess:g}")
+            print(f"enc_vg_guess_v = {guess[2]:g}")
             return circuit
-    raise ngspice.SimulationError("enc: no DC operating point from any vg guess")
+    raise ngspice.SimulationError("enc: no DC operating point from any guess")
 
 
 def main():

@@ -71,10 +71,18 @@ driven on its drains at t_cm 0.14 V, measured a3/a1 between -0.06 and +0.11 /V^2
 (W/L 0.15/6 to 0.5/36 um, vtune 0.6 to 0.9 V), where the plan assumed -0.6 /V^2. The unit's distortion
 at 1 MHz comes from the drain regulation's finite loop gain: its third harmonic lies 110 to 130 deg
 from the fundamental's cube, mostly in quadrature, and a memoryless subthreshold pair cancels only
-the in-phase part. Attempts at hd3_delta_db (limit 10 dB at tt): sub pair at 14.5 nA a device, 2.6 dB
-(scratch deck, tt); at 7 nA a device, 4.5 dB (gm_compensation, tt, schematic). Not met: the
-row needs an in-phase a3 of the triode pair that this kit's triode does not have, or a regulation
-loop several times faster than the 5 to 10 MHz that 0.1 to 0.6 uA in the feed device allows.
+the in-phase part. Attempts at hd3_delta_db (limit 10 dB at tt): (1) sub pair at 14.5 nA a device,
+2.6 dB (scratch deck, tt); (2) at 7 nA a device, 4.5 dB (gm_compensation, tt, schematic; 2.64 dB with
+the W/L 1 output sources, HD3 -49.08 on, -46.44 off); (3) a faster drain regulation, so that the
+residual is the static term that the pair can cancel: the 0.3/18 triode and 96 fF above, 4.77 dB
+(gm_compensation, tt, schematic: HD3 -54.89 on, -50.12 off, Gm matched 0.02%); in scratch decks at tt
+the 0.15/9 triode with 105 fF gave 7.7 dB (-59.6 on, -51.9 off), with 75 fF 9.3 dB (-63.2 on, -53.9
+off) at a closed-loop peaking of 3.1. Analysis: the faster loop improves HD3 with the pair off as
+well, towards its static -57 dBc, while the pair's own static residual is -64 dBc (10 kHz, pair on,
+still compressive); the delta is therefore bounded by the gap between those two static figures (7 dB)
+plus the little that the loop leaves, 5 to 9 dB in these runs, unless the static residual is cancelled to below -67 dBc and the dynamic term is pushed under it, which needs a drain
+loop about three times faster than now with a triode of at most ~1.4 um^2 (Gm sigma near 1% a unit)
+or a drain pole that does not carry the triode's channel. Not met.
 
 **Gm follows the input common mode by about 1%/100 mV.** Cause: the shift's Vsg must follow the
 input common mode 1:1 (t_cm = vdref), so its current moves e-fold per n Ut and the common-mode
@@ -88,15 +96,52 @@ Gm 9.1% off at tt 0.1 us after the step (gm_unit, schematic; 5.3 at ss_hot, 13.7
 ss_cold). Not met (limit 0.5): the step must not reach the drains (a drain reference free of the
 input common mode) rather than be corrected after it.
 
-**HD3 at ss_cold.** Cause: a PMOS Vsg of 0.24 to 0.26 V at 0 C and ss leaves the shift at about
-50 nA, so its output pole slows the drain loop: -39.0 dBc (gm_hd3, ss_cold, schematic). Tried
-vdref 0.12 V (more shift current): -37.9 dBc (scratch deck, ss_cold). Not met.
+**HD3 at ss_cold.** First cut of the cause: a PMOS Vsg of 0.24 to 0.26 V at 0 C and ss leaves the
+shift at about 50 nA, so its output pole slows the drain loop: -39.0 dBc (gm_hd3, ss_cold, schematic).
+Attempt 1: vdref 0.12 V (more shift current): -37.9 dBc (scratch deck, ss_cold). With the W/L 1 output
+sources the unit read -41.35 dBc there (gm_hd3, ss_cold, schematic). Attempt 2: the compensation
+cut from 150 to 105 fF with the 0.5/30 triode: -43.44 dBc (scratch deck, ss_cold), but the closed-loop
+drain response then peaked 1.67 times at tt and 1.83 at ff_cold near 25 MHz. Attempt 3 found the
+cause below (the triode's own channel charge on its drain, not the shift): fix met, -44.31 dBc.
+
+**The triode's channel charge limits the drain loop and distorts in quadrature.** At tt with the
+subthreshold pair off, the unit's HD3 was -57.9 dBc at 10 kHz (in phase, compressive) and -46.1 dBc
+at 1 MHz at 249 deg from the fundamental's cube; the triode-drain difference alone carried -53.0 dBc
+and the triode's drain current -47.3 dBc (scratch deck with sense sources at the triode drains, tt).
+The 0.5/30 triode puts ~57 fF of channel on each drain (Gm led by 8.5 deg at 1 MHz): its charging
+current, 15% of the signal at 1 MHz, comes through the feed and follows the channel's nonlinear
+charge, and the drain's pole ((n gm_feed + g) / C, 20 to 30 MHz) held the error amplifier's crossover
+down. Doubling the shift's current (W 96 um, its source W/L 1) left the drain difference at -55.0 dBc
+and put more gate on the drain (scratch, tt), so the shift was not the limit. Fix: triode W/L 0.3/18
+(5.4 um^2, a third of the charge) and the compensation 96 fF with 77 kOhm (closed-loop peaking 1.19 at
+ff_cold, scratch). HD3 -54.89 dBc at tt, -49.78 at ss_hot, -52.26 at ff_cold, -44.31 at ss_cold
+(gm_hd3, each corner, schematic). Costs: the narrower triode spreads Gm more over the corners (vtune
+at the target 0.5842 V at ff_cold to 0.9487 V at ss_hot), so the tune window is now 0.608 to 0.945 V
+at tt (tune_range_high 7.02% at ss_hot, tune_range_low 8.25% at ff_cold, largest step 1.70% at
+ss_cold; gm_unit, schematic); unit_noise_30k at tt 6.03 from 5.98 (the triode's 1/f); and the
+triode's area falls from 15 to 5.4 um^2, about 1.7 times the Gm mismatch of one unit. The gm_ratio
+mismatch run that would show that did not produce a figure (its deck stops on 'indexing a scalar').
+Smaller still (0.15/9, 1.35 um^2) reached -45.94 dBc at ss_cold and -55.6 at tt (scratch) but would
+put the unit's Gm sigma near 1%.
 
 **Noise factor at 30 kHz.** The triode pair costs F ~2.4 (its drain CM 0.14 V against an overdrive
 of ~0.35 V), the degenerated sources ~0.6, the shifts, error amplifiers and subthreshold pair the
 rest, and 1/f of the small devices doubled it at 30 kHz. Tried: error-amplifier pair 4 to 16 um^2,
 mirror 2 to 8 um^2, output sources 2 to 4 um^2, subthreshold pair 14.5 to 7 nA: F at 30 kHz 8.2 to
 6.0, at 1 MHz 4.9 to 4.7 (scratch deck and gm_unit, tt, schematic).
+Breakdown at 30 kHz with the 0.3/18 triode (scratch .noise of the gm_unit deck, tt, F 6.03): triode
+pair 2.54 (its 1/f 0.12), output sources' rppd 0.72 and their PMOS 0.30, shifts 0.68 (1/f 0.40),
+error-amplifier pairs 0.94 (1/f 0.57), subthreshold pair 0.24, shift sources 0.23. What is left to
+cut lies in gates that load something: the shift's gate sits on the triode drain (the drain loop's
+pole, above), the error pair's sense gate on the shift's output, and its input gate on the
+integrating nodes, where 16 more um^2 per unit would add ~0.2 pF to node 2 that the replica's Cr does
+not see (about 2% of w0). Larger error-amplifier currents cut their thermal share (0.37) but need the
+compensation to be redone. Not met (5.85 at ss_hot, gm_unit, schematic).
+
+**What the narrower triode cost.** Against the 0.5/30 triode at the same bias taps (gm_unit,
+schematic, each corner): unit_noise_30k 6.03 from 5.98 at tt and 5.85 from 5.83 at ss_hot;
+gm_cm_step_pct 16.12 from 15.64 at tt, 13.02 from 13.03 at ss_hot; gm_cm_pct_per_100mv 1.57 from 1.58
+at tt. Those rows were missed before and stay missed by about the same; hd3 went from missed to met.
 
 ## Front end (CSA and servo)
 
@@ -235,3 +280,29 @@ fixed: the node-2 sources' headroom at ss_hot and the node-1 sink's threshold ag
 current are the next steps. The same state stops cmfb_loop at ss_hot (no loop gain at its lowest
 frequency), while gm_loop at ss_hot shows 77.7 deg.
 
+
+**ss_hot, attempt 2: the W/L 1 output sources cure node 2, and the operating point is lost.** With
+the unit's sources at W/L 1 node 2 sits at 0.40 V with ctl2 at 0.19 V (scratch operating point of the
+enc deck, ss_hot), but every guess of the bench then fell back to a transient operating point (enc,
+ss_hot, schematic: no figure). Cause: at 1.08 V and ss the front end has a second, latched DC
+solution (CSA railed, in near 0 V, out near 0 V, node 1 at 0.1 to 0.35 V with ctl1 at its low rail);
+a temperature sweep of the same deck from 25 to 85 C (scratch) found it at every step, and gmin and
+source stepping fall into it. The working solution has node 1 at 0.427 V, 48 mV above vcm1, with ctl1
+at 0.345 V and the class-AB sink just conducting (ab 47 mV): the node-1 cmfb is one stage, and taking
+G12's two sources from 0.4 to ~0.27 uA against Mz's ~130 nA a side at 85 C needs about a third of its
+sense tail's current steered, ~50 mV of common-mode error. That also leaves the CSA's out less node 1
+at ~0.15 V at rest at ss_hot in the whole front end, under R1's 0.2 V (csa_loop holds node 1 at vcm1
+through an ideal tap, so it does not see this). Tried for the operating point: guesses of ctl1, ctl2
+and ab with the CSA's bias filters (fails from the bench's vg list), the CSA's own operating point
+from a deck without the shaper as guesses for every CSA node (fails), and the csa_loop state at 85 C
+with node 1 at vcm1, ctl1 0.26 V and ab 0.1 V (converges). The bench now tries such guess sets in turn.
+
+**ss_hot, attempt 3: 479.4 e against 400 (enc, ss_hot, schematic; the 0.3/18 triode).** Breakdown
+from the same .noise run: parallel 394.0 e, shaper 186.5 e, CSA 173.0 e, other 99.5 e. The shaper is
+now within the plan's ~250 e at ss_hot (418 e in attempt 1); the parallel noise alone is about the
+limit. By device (same run): the reset Mf 311.7 e and the diode 217.2 e, then the CSA's input device
+81 e, the servo's pair 63 and 61 e, Mz 54 e. Mf carries the diode's leakage plus I0, so at 2qI it
+would match the diode's 217 e; it gives twice the power, as a device with only a few Ut across it
+(forward and reverse currents both noisy) does. The fix is in the CSA's reset path (Mf's source-drain
+voltage or I0's share), outside the unit; the shaper's share cannot bring the total under 400 e while
+the parallel noise is 394 e.
