@@ -50,13 +50,14 @@ signoff: setup rtl
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Each block's shortest bench at the crossings of the operating range (benches/crossings.toml), once,
+# without mismatch samples (cmp_offset reads its nominal comparator there),
 # outside CI; each crossing's log goes to build/crossings/CORNER.log (results in doc/crossings.md)
 CROSS_BENCHES ?= csa_loop csa_gain servo_loop dac_loop cmp_offset startup gm_unit gm_hd3 cmfb_loop
 CROSS_CORNERS ?= x_ff_hot_low x_ss_bcs x_ff_wcs x_sf_hot_low x_fs_hot_low x_sf_cold_high x_fs_cold_high
 crossings: setup rtl
 	mkdir -p $(BUILD)/crossings
 	set -e; for corner in $(CROSS_CORNERS); do \
-	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner -j 2 \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out $(BUILD)/crossings/$$corner 2>&1 | tee $(BUILD)/crossings/$$corner.log; done
 	$(PYTHON) -m lugsail.crossings $(BUILD)/crossings > $(BUILD)/crossings/tables.md
 

@@ -1,4 +1,6 @@
 * channel: whole channel, calibrated at start-up by the search through d_cosim, then six test charges
+* logic = 1: the search runs through d_cosim (benches/channel.py sets 0 for its operating-point run)
+.param logic=1
 .include spice/shaper.sp
 .include spice/replica.sp
 .include spice/channel.sp
@@ -53,8 +55,8 @@ rclk clk_gated clk 1k
 .options reltol=1e-4
 * (method=gear is kept out: with it the XSPICE bridges and d_cosim never advance past time zero)
 * Operating-point guesses near the working state (the CSA's loop and the common-mode loops)
-.nodeset v(in)=0.28 v(xchannel.csa_out)=0.53 v(xchannel.vg)=0.2 v(xchannel.pzp)=0.39 v(xchannel.pzn)=0.39
-+ v(outp)=0.44 v(outn)=0.44 v(xchannel.rep_outp)=0.44 v(xchannel.rep_outn)=0.44
+.nodeset v(in)=0.27 v(xchannel.csa_out)=0.58 v(xchannel.vg)=0.22 v(xchannel.pzp)=0.38 v(xchannel.pzn)=0.38
++ v(outp)=0.40 v(outn)=0.40 v(xchannel.rep_outp)=0.30 v(xchannel.rep_outn)=0.50
 .save v(outp) v(outn) v(clk) v(cal_en) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) i(vdd) i(vinj) v(xchannel.rep_outp) v(xchannel.rep_outn) v(xchannel.strobe) v(xchannel.cmp_outp)
 

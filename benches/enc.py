@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the lugsail package at the root
 
 import math
+import re
 
 import numpy as np
 
@@ -61,17 +62,64 @@ def front_end(corner, code, guess):
         ".nodeset v(xshaper.ctl1)=0.26 v(xshaper.ctl2)=0.19 v(xshaper.ab)=0.1"])
 
 
-def converging_front_end(corner, code):
-    """The front end with the first guess from which ngspice finds a DC operating point (not a
-    transient one, which would leave the servo unsettled)."""
+# Stand-ins for the bias block's vref and vcm1 in the CSA-alone deck (the ladder's levels at tt)
+VREF = 0.5825
+VCM1 = 0.3785
+
+
+def nodeset(nodes, title):
+    """.nodeset lines for {node: volts}, under a comment line."""
+    return "\n".join([f"* {title}", *(f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items()))])
+
+
+def op_nodes(corner, circuit, name, dc_only=True):
+    """Node voltages of one operating point of this circuit (its own lines, no control block); None
+    where ngspice fell back to a transient operating point and dc_only is set."""
+    log = ngspice.run("\n".join([f"* {name}", circuit, ".control", "op", "set filetype=ascii",
+                                 f"write {name}.raw", ".endc", ".end"]), corner.folder, name)
+    if dc_only and "Transient op started" in log:
+        return None
+    return ngspice.node_voltages(corner.folder / f"{name}.raw")
+
+
+def csa_alone(corner):
+    """The CSA and servo alone with node 1 held at vcm1 and stand-ins for the bias (csa_loop's front
+    end): Newton converges from its guesses where the whole front end does not (ss_cold)."""
+    circuit = "\n".join([
+        corner.preamble("benches/detector.inc"), "vdd vdd 0 {vdd}", "xdet in detector",
+        "iib vdd ib 10u", "rib vdd ib 50meg", "iibs vdd ibs 1u", "ribs vdd ibs 50meg",
+        f"vrefsrc vrefl 0 {VREF}", "rrefsrc vrefl vref 20k", f"vpzp pzp 0 {VCM1}", f"vpzn pzn 0 {VCM1}",
+        "xcsa vdd 0 in csa_out vg pzp pzn vref ib csa", "xservo vdd 0 csa_out vref vg ibs servo",
+        ".options method=gear reltol=1e-4",
+        ".nodeset v(in)=0.28 v(csa_out)=0.58 v(vg)=0.24",
+        ".nodeset v(xcsa.xamp.vbaf)=0.5 v(xcsa.xamp.vbpf)=0.8 v(xcsa.xamp.vbcf)=0.5"])
+    nodes = op_nodes(corner, circuit, "csa_alone")
+    if nodes is None:
+        raise ngspice.SimulationError("no DC operating point of the CSA alone")
+    return {node: value for node, value in nodes.items()
+            if node.startswith(("xcsa.", "xservo.")) or node in ("in", "csa_out", "vg")}
+
+
+def converging_front_end(corner, code, label="enc"):
+    """The front end with guesses from which ngspice finds a DC operating point (not a transient one,
+    which would leave the servo unsettled): the first of GUESSES that converges, or else, in two
+    steps, the CSA alone with its loop pinned by sources in the front end while the rest finds its
+    state, then every node of that as the guess with the pins taken out."""
     for guess in GUESSES:
         circuit = front_end(corner, code, guess)
-        log = ngspice.run("\n".join(["* front-end operating point", circuit, ".control", "op",
-                                     'echo "op_done = 1"', ".endc", ".end"]), corner.folder, "enc_op")
-        if "Transient op started" not in log:
-            print(f"enc_vg_guess_v = {guess[2]:g}")
+        if op_nodes(corner, circuit, f"{label}_op") is not None:
+            print(f"{label}_vg_guess_v = {guess[2]:g}")
             return circuit
-    raise ngspice.SimulationError("enc: no DC operating point from any guess")
+    csa = csa_alone(corner)
+    bare = re.sub(r"(?m)^\.nodeset.*$", "", front_end(corner, code, GUESSES[0]))
+    pins = [f"vpin_{node} {node} 0 {csa[node]:.6g}" for node in ("in", "csa_out", "vg")]
+    pinned = op_nodes(corner, "\n".join([bare, *pins, nodeset(csa, "the CSA alone")]), f"{label}_op_pinned",
+                      dc_only=False)
+    circuit = "\n".join([bare, nodeset({**pinned, **csa}, "the front end with its CSA pinned, and the CSA alone")])
+    if op_nodes(corner, circuit, f"{label}_op") is None:
+        raise ngspice.SimulationError("no DC operating point of the front end from any guess, nor from the CSA alone")
+    print(f"{label}_from_csa_alone = 1")
+    return circuit
 
 
 def main():

@@ -9,9 +9,10 @@ from pathlib import Path
 # A "Warning: singular matrix" or a failed gmin stepping during an operating point's first tries is not
 # fatal when a later stepping converges; an operating point that never converges ends with "simulation(s)
 # aborted" or "too many iterations", and a singular matrix that ends a run is not marked as a warning.
+# A co-simulated logic whose file is missing says only "Unable to open input file" and the run goes on.
 FATAL = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|(?!\s*warning:).*singular matrix.*"
                    r"|.*measure.*failed.*|.*no such vector.*|.*simulation\(s\) aborted.*"
-                   r"|.*too many iterations.*|.*iteration limit reached.*)$")
+                   r"|.*too many iterations.*|.*iteration limit reached.*|.*unable to open.*)$")
 
 
 class SimulationError(RuntimeError):
@@ -76,4 +77,31 @@ def values(text, *names):
         if not matches:
             raise SimulationError(f"the deck printed no value of {name}")
         found[name] = float(matches[-1])
+    return found
+
+
+def node_voltages(raw):
+    """Node voltages of an ascii ngspice raw file holding one operating point, as {node: volts}; branch
+    currents and internal vectors are left out."""
+    text = Path(raw).read_text()
+    if "Variables:" not in text or "Values:" not in text:
+        raise SimulationError(f"{raw}: not an ascii raw file")
+    head, values = text.split("Values:", 1)
+    head = head.split("Variables:", 1)[1]
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\w+)\s*$", head)
+    declared = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", text)
+    try:
+        numbers = [float(word) for word in values.split()[1:]]  # the point's index first
+    except ValueError:
+        raise SimulationError(f"{raw}: a value is not a number") from None
+    if not names or declared is None or int(declared.group(1)) != len(names) or len(numbers) != len(names):
+        raise SimulationError(f"{raw}: {len(names)} variables read, {len(numbers)} values")
+    found = {}
+    for (name, kind), value in zip(names, numbers):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        node = match.group(1) if match else name
+        if kind == "voltage" and "#" not in node and node != "all":
+            found[node] = value
+    if not found:
+        raise SimulationError(f"{raw}: no node voltages")
     return found

@@ -36,3 +36,57 @@ def test_log_screen_tells_resolved_warnings_from_failures():
     assert ngspice.FATAL.search("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed") is None
     assert ngspice.FATAL.search("Warning: source stepping failed\nrun simulation(s) aborted") is not None
     assert ngspice.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-06") is not None
+
+
+RAW = """Title: * op
+Date: Fri Dec 25 05:51:22  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(in)\tvoltage
+\t1\txchannel.csa_out\tvoltage
+\t2\tvdd#branch\tcurrent
+\t3\tv(outp)\tvoltage
+Values:
+ 0\t2.710000000000000e-01
+\t5.825000000000000e-01
+\t-1.200000000000000e-04
+\t4.100000000000000e-01
+"""
+
+
+def test_node_voltages_known_answer(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(RAW)
+    nodes = ngspice.node_voltages(raw)
+    assert nodes == {"in": 0.271, "xchannel.csa_out": 0.5825, "outp": 0.41}
+
+
+def test_node_voltages_short_of_values_fails(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(RAW.rsplit("\t4.1", 1)[0])
+    with pytest.raises(ngspice.SimulationError, match="values"):
+        ngspice.node_voltages(raw)
+
+
+def test_node_voltages_garbled_value_fails(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(RAW.replace("5.825000000000000e-01", "nan-ish"))
+    with pytest.raises(ngspice.SimulationError, match="not a number"):
+        ngspice.node_voltages(raw)
+
+
+def test_node_voltages_binary_or_missing_fails(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text("Title: * op\nBinary:\n")
+    with pytest.raises(ngspice.SimulationError, match="ascii"):
+        ngspice.node_voltages(raw)
+    with pytest.raises(OSError):
+        ngspice.node_voltages(tmp_path / "absent.raw")
+
+
+def test_missing_logic_file_voids_the_run():
+    log = "No. of Data Rows : 38013\nNote: Simulation executed from .control section \n$root/build/sar.vvp: Unable to open input file.\n"
+    assert ngspice.FATAL.search(log) is not None

@@ -270,11 +270,49 @@ replica's dummies, and are not the cause. Attempts, each a scratch copy of the c
    the failure comes from the logic boundary at time zero, where the bridged outputs do not yet carry
    the reset state.
 
-The channel also runs 3.7 us of simulated time a minute from the uic start (12 us in 3.2 minutes),
-against 44 us a minute for the first cut, so one channel run (198 us) would take about 55 minutes on
-one core. Not fixed: the next step is to give the operating point the reset state on the logic's side of the
-bridges (the logic's outputs known before time zero), and to find where the new unit's local loops
-hold the time step down.
+5. Fix, in two parts. (a) Each of the logic's twelve outputs reaches its buffer through a hold that
+   gives the reset state (code 32, rst high, the rest low) for the operating point and the first
+   100 ns, so the analog blocks no longer iterate across the bridges; and the channel takes a
+   parameter logic (0 leaves the search and its bridges out). This alone still fails: with any XSPICE
+   instance present ngspice solves the operating point again from scratch at each of its event passes
+   at time zero, and without the logic (one pass, 58 s) gmin and source stepping give the CSA's railed
+   state (in 7 mV, csa_out 0.10 V, the state a supply ramp also reaches). (b) benches/channel.py
+   builds the guesses in steps: the front end alone at code 32 from the ENC bench's list of guesses
+   (DC, seconds), the replica and comparator alone in reset (DC, seconds), then the whole channel
+   without the logic from both (DC, dynamic gmin stepping, about a minute at tt: in 0.2711 V, csa_out
+   0.5826 V, node 2 0.413 V, Cr 0.2995/0.5012 V), and every node of that as the .nodeset of the run
+   with the logic (channel tt, schematic). The bench stops with an error if the operating point has the
+   CSA railed.
+
+**The logic never loaded in the two-step bench.** Cause: benches/channel.py first included the
+project's files by path, so the $ROOT in spice/channel.sp's d_cosim line reached ngspice unset; d_cosim
+said only "Unable to open input file" and the transient ran its 198 us with no search (28 minutes at
+tt, no calibration, no figure). Fix: the bench types the included files into its deck and sets $ROOT
+in them, and a log line "unable to open" now voids any run (lugsail/ngspice.py, with its test).
+
+**The second-cut channel at the four corners: peaking time and INL missed (peaking_time attempt 1;
+channel tt, ss_hot, ff_cold, ss_cold, schematic).** After calibration (codes 31, 61, 11, 36; 62 cycles
+each) the peaking time runs from 2 fC to 40 fC: 1.017 to 1.059 us at tt, 1.070 to 1.125 at ss_hot,
+1.035 to 1.122 at ff_cold, 1.014 to 1.163 at ss_cold; INL 0.07, 1.51, 0.08 and 1.39%. Two parts:
+(1) at 2 fC the channel is 1.4 to 7.0% slow, the replica-to-shaper tracking: gm_ratio at tt reads a
+mean ratio error of -2.54% (30 samples, sigma 1.10%), and at ss_hot, where the search ends at code 61
+with its last decision 0.8 mV from the threshold, the shaper is 7% slower than the replica says. Node
+2 sits 33 mV above vcm2 at ss_hot (0.433 V in the operating point) while Cr is held at its own levels,
+and the units' output resistance falls there (rout x Gu 328 against 389 at tt, gm_unit), which damps
+node 2 and moves tp at a fixed Gm/C; neither is in the replica. (2) The peaking time grows with the
+charge (4% at tt, 5% at ss_hot, 8% at ff_cold, 15% at ss_cold), and so does the gain's error (INL):
+a single-sided hit lifts node 1's common mode (about 90 mV at 40 fC) until the class-AB sink takes it
+down to ~55 mV above vcm1, and the unit's Gm drops after such a step (gm_cm_step_pct 16.1, 13.0, 23.5,
+32.7% 0.1 us after 90 mV, gm_unit at the four corners) because its drain loops copy the step onto the
+triode drains and its common-mode loop removes it only in microseconds. The spread follows
+gm_cm_step_pct, not the static gm_cm_pct_per_100mv (lowest at ss_cold, 0.32%). Not fixed: the unit
+needs a triode-drain reference free of the input common mode (unit_cm_step), and the replica a copy
+of node 2's output common mode and damping; centring the calibration's target on the charge range
+would not bring ss_cold's 15% inside 10%.
+
+**Power at tt over 0.85 mW (channel tt, schematic).** 0.856 mW with the second-cut unit: fifteen
+replica units (two integrating, thirteen dummies) at 12.8 uA each stay on after the search. Fix: the
+replica's and the comparator's bias lines are shorted to vss by done (spice/channel.sp).
 
 ## Calibration
 
