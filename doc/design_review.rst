@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed twice by reading: once before any circuit was drawn (R1 to R11), once for the unit
-transconductor's second cut after the first channel ran (R12 to R20). A third set of cases (C1 to C3) came
-from a later reading of the plan and the specification. Each row gives the failing case as found, its
-severity, what the design does about it, and the run or test that covers it. Runs are named by bench and
-corner (``signoff sim signoff/lugsail.toml BENCH --corner CORNER``); every figure below is from the
-schematic. Nothing is drawn or extracted yet and the channel model is not built, so no figure here is
-extracted or from the model. "Open" means the row's figure is not met yet and stands in signoff/pending.
+This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
+architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
+transconductor's second cut (R12 to R20), and the second
+review's three cases (C1 to C3). Each row gives the failing case, its severity, what the design does about it, and
+the run or test that covers it. Runs are named by bench and corner (``signoff sim
+signoff/lugsail.toml BENCH --corner CORNER``; the channel's through benches/channel.py); every figure
+below is from the schematic. Nothing is drawn or extracted yet and the channel model is not built, so
+no figure here is extracted or from the model. "Open" means the row's figure is not met yet and
+stands in signoff/pending.
 
 Severity: *serious* breaks a binding row at some corner; *moderate* eats a budget or hides a failure from
 a bench; *minor* makes a figure hard to read.
@@ -37,13 +39,13 @@ a bench; *minor* makes a figure hard to read.
      - The level shifts hold every unit's triode-drain CM at vdref, so the input CM reaches the triode
        only through the shifts' finite loop gain; node 1's class-AB sink removes the step (R12).
      - gm_unit at every corner: gm_cm_pct_per_100mv (limit 0.5) 1.57, 1.91, 5.63, 0.32 %/100 mV at tt, ss_hot, ff_cold, ss_cold (missed but at ss_cold); channel: tp at 2 and 40 fC
-       STATUS_TP2_40. Open while gm_cm_pct_per_100mv is missed.
+       1.017 and 1.058 us at tt, 1.070 and 1.126 at ss_hot, 1.035 and 1.122 at ff_cold, 1.014 and 1.163 at ss_cold: the peaking time grows with the charge by 4 to 15%, and follows gm_cm_step_pct (R12) more than this static figure. Open while gm_cm_pct_per_100mv is missed.
    * - R3
      - Replica and shaper units at different input CMs: cmfb offsets read into w0 by 2.5 to 4.2%.
      - serious
      - Replica inputs and Cr on vcm2 like node 2; the unit's Gm at vcm1 and vcm2 compared directly; the
        mismatch bench reads the replica's Gu/Cr against the shaper's w0 with every cmfb in.
-     - gm_unit: gm_vcm1_vcm2_pct 0.26, 0.40, 0.45, 0.04% at tt, ss_hot, ff_cold, ss_cold (limit 0.5, met); gm_ratio tt, 30 samples: STATUS_GMRATIO
+     - gm_unit: gm_vcm1_vcm2_pct 0.26, 0.40, 0.45, 0.04% at tt, ss_hot, ff_cold, ss_cold (limit 0.5, met); gm_ratio tt, 30 samples: mean -2.54%, sigma 1.10% (its known answer, Cr x 1.05, moves the reading by -4.54 to -4.75% in every sample). Open while the channel is 1.4 to 7% slow at 2 fC
    * - R4
      - An untailed subthreshold pair summed the wrong way doubles a3; a tailed one saturates.
      - serious
@@ -65,7 +67,7 @@ a bench; *minor* makes a figure hard to read.
      - dVref 67.1 mV and Vth 201.8 mV (ratio 3.006, startup tt); Cr is node 2's MIMs with node 2's ten
        unit outputs and five unit inputs as dummies and the detector's nominal 100 fF; the comparator
        samples Cr only at the decision, so its input is off Cr while it integrates; no trim of Cr.
-     - channel at tt, ss_hot, ff_cold, ss_cold: STATUS_TP
+     - channel at tt, ss_hot, ff_cold, ss_cold: codes 31, 61, 11, 36; tp at 2 fC 1.017, 1.070, 1.035, 1.014 us (the replica leaves the channel 1.4 to 7% slow; at ss_hot node 2 sits 33 mV above vcm2 and the units damp it more, neither of which Cr sees). Open: peaking_time missed at every corner (doc/failures.md, the second-cut channel at the four corners)
    * - R7
      - Gating the search's clock at done blocks a re-run and an abort leaves a partial code.
      - moderate
@@ -96,7 +98,7 @@ a bench; *minor* makes a figure hard to read.
      - A chop in an odd integration leaves a fifth of the replica's offset.
      - moderate
      - 3 + 3 integrating cycles with a held cycle at the chop, 10 cycles a bit.
-     - channel: cal_cycles STATUS_CYCLES; ``make sar-test``
+     - channel: cal_cycles 62 at tt, ss_hot, ff_cold, ss_cold (limit 64, met); ``make sar-test``
    * - R12
      - Node 1's CM step outlives the pulse at the second cut's lower branch currents (1.1 to 1.6 us).
      - serious
@@ -128,7 +130,7 @@ a bench; *minor* makes a figure hard to read.
      - The replica's mismatch reading spread 8% sigma against the shaper's 0.5%, unexplained.
      - serious
      - The bench reads a known answer first; the cause is in doc/failures.md (calibration).
-     - STATUS_R17
+     - Known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in all 30 samples (gm_ratio tt, mismatch; -5 +- 0.3 required, else no ratio figure is printed; also ``make gm-ratio-known``). Spread: sigma 1.10% over 30 samples, against the first cut's 8% (the cause, one ac analysis driving both sides, in doc/failures.md, calibration). Fixed.
    * - R18
      - The strobe met the end of integration (about 2 mV late, 1% of Gm), and Cr was trimmed at tt to
        hide it.
@@ -140,14 +142,14 @@ a bench; *minor* makes a figure hard to read.
      - The pre-calibration pulse landed in the start-up transient.
      - minor
      - The pre-calibration pulse comes after the start-up has settled.
-     - channel: tpeak_precal_us STATUS_PRECAL
+     - channel: tpeak_precal_us 1.019, 1.540, 0.802, 1.202 us at tt, ss_hot, ff_cold, ss_cold; precal_baseline_drift_mv 0.0001 mV or less over the window before the pulse, so the start-up has settled (fixed)
    * - R20
      - INL mixed in the earlier pulses' tails (baseline moved about 1% of full scale).
      - moderate
      - Each amplitude is its peak less the baseline just before its pulse; the residual 25 us after 40 fC
        is its own figure, baseline_shift_mv.
      - lugsail/tests/test_channel_post.py (a known drifting baseline); channel: inl and baseline_shift_mv
-       STATUS_BASELINE
+       INL 0.07, 1.46, 0.10, 1.37% and baseline_shift_mv -0.60, -1.60, -0.68, -0.48 mV at tt, ss_hot, ff_cold, ss_cold. The measurement is fixed; INL at ss_hot and ss_cold is missed (the gain falls with the charge, R2 and R12), open
    * - C1
      - A 40 fC pulse lifts node 1's CM by 650 fC a side; the single G12 unit cannot remove it at a
        low-noise current, and raising its current costs ENC.
@@ -166,4 +168,4 @@ a bench; *minor* makes a figure hard to read.
        by 3.4%, unseen by calibration.
      - moderate
      - Interface condition: 100 fF a side nominal, +-50 fF (README); the replica carries the nominal copy.
-     - ``make channel-load`` (channel tt at 50 and 150 fF a side): STATUS_LOAD
+     - ``make channel-load`` (channel tt at 50 and 150 fF a side): at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both: +-0.6% of tp, unseen by calibration. Both ends miss at 40 fC as the nominal does (listed, channel-load)

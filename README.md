@@ -4,26 +4,36 @@ A self-calibrating charge-sensitive amplifier and gm-C shaper channel in IHP SG1
 devices, cap_cmim, rppd) for a wearable X-ray dosimeter. Charge from a silicon PIN diode (a bench
 model of 3 pF whose leakage is 20 pA at 25 C, doubling every 8 C) goes in; a differential pulse with a
 1.0 us peaking time goes out to the chip's peak detector. The peaking time is held by the channel's own
-start-up calibration: a replica transconductor integrates a reference onto a replica of the shaper's
-capacitance, a comparator reads it, and a successive-approximation search in SystemVerilog sets a 6-bit
-DAC on the shaper's tuning voltage vtune.
+start-up calibration: a replica of the shaper's unit transconductor integrates a reference onto a copy
+of the shaper's second node, a StrongARM comparator reads it, and a successive-approximation search in
+SystemVerilog sets a 6-bit DAC on the shaper's tuning voltage vtune.
 
 ## Block diagram
 
 ```
-          vdd   iref 10uA   clk 2MHz  rst_n cal_en          sub_en
-           |        |           |        |    |               |
-  diode  +-------+  |     +-----------------------------+     |
-  3 pF --| csa   |--(pzp,pzn: 32 x Iin)--> shaper ------------> outp/outn --> peak detector
-  in     | Cf,Mf |  |     | node 1 (C1 7.2 pF, CM 0.40 V)|     (bench: 100 fF a side)
-         | Mz,Cz |  |     |   -> node 2 (C2 4.8 pF, CM 0.45 V)
-         +--servo+  |     | units: G12 = 1, G21 = 6, G22 = 4; a cmfb on each node pair
-                    |     +---------- vtune ------------+
-   bias <-----------+                   ^
-   (currents, vref,       tune_dac -----+----- replica (1 unit, chopped) -> comparator -> sar (SV,
-    vcm1, vcm2, dVref,    64-tap graded        integrates dVref on Cr       preamp +       d_cosim)
-    Vth)                  rppd string <------------------ code[5:0] ------ StrongARM -------+
+          vdd   iref 10uA   clk 2MHz  rst_n cal_en               sub_en
+           |        |           |        |    |                    |
+  diode  +-------+  |     +----------------------------------+     |
+  3 pF --| csa   |--(pzp,pzn: 32 x Iin)--> shaper -----------------> outp/outn --> peak detector
+  in     | Cf,Mf |  |     | node 1: C1 7.2 pF, CM vcm1 0.38 V |     (100 fF +-50 fF a side)
+         | Mz,Cz |  |     |   class-AB CM sink, off at rest   |
+         +--servo+  |     | node 2: C2 4.8 pF, CM vcm2 0.40 V |
+                    |     | units G12 = 1, G21 = 6, G22 = 4;  |
+                    |     | a cmfb on each node pair          |
+                    |     +------------- vtune ---------------+
+   bias <-----------+                      ^
+   (currents, vref,         tune_dac ------+------ replica: 2 chopped units      comparator:
+    vcm1, vcm2, vdref,      64-tap graded          integrate dVref onto Cr   --> sampled input,
+    dVref, Vth)             rppd string,           (node 2's MIMs, 8 output       preamp,
+                            buffer x2              and 5 input dummy units)       StrongARM, SR
+                               ^                                                      |
+                               +------------- code[5:0] ---- sar (SystemVerilog, <----+
+                                                              d_cosim in the bench)
 ```
+
+Each unit transconductor is a drain-driven NMOS triode pair on vtune (its drains held at the inputs
+by regulated feeds, their common mode at the shared vdref) with an untailed subthreshold pair that
+cancels the triode pair's third-order term; sub_en opens its source switch.
 
 One block a file under spice/: leaves csa, servo, transconductor, cmfb, tune_dac, comparator, bias;
 parents shaper, replica, channel. The search is rtl/sar.sv; in the channel bench it runs in ngspice
@@ -32,38 +42,56 @@ through d_cosim with Icarus, behind kit standard-cell buffers and bridges with e
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
-the model. Nothing is drawn or extracted yet, and the model is not built: every figure below is from the
-schematic, at the typical corner (tt, 1.2 V, 25 C) unless named. The whole table, every corner, comes
-from `make check` (the `signoff run` table is its source; signoff/pending lists what is not met).
+the model. Nothing is drawn or extracted yet and the model is not built: every figure below is from the
+schematic. Runs are `signoff sim signoff/lugsail.toml BENCH --corner CORNER` on this machine (the
+channel: `make channel` at tt); `make check` runs the same benches through `signoff run`, and
+signoff/pending lists what is not met. Missed figures are in bold.
 
-| figure | limit (specification) | result | run, corner, source |
-|---|---|---|---|
-| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | 1.003 to 1.014 us (code 51) | channel tt, schematic |
-| the same at ff_cold | 0.95 to 1.05 us | 0.991 to 1.017 us (code 14) | channel ff_cold, schematic |
-| the same at ss_hot | 0.95 to 1.05 us | 1.151 to 1.248 us (code 63, Gm short of its target): **missed** | channel ss_hot, schematic |
-| the same at ss_cold | 0.95 to 1.05 us | not measured: no operating point: **missed** | channel ss_cold, schematic |
-| peaking time before calibration (code 32) | reported | 1.182 us | channel tt, schematic |
-| calibration cycles | <= 64 | 62 | channel tt, schematic |
-| INL, 0 to 40 fC | <= 1% | 0.86% | channel tt, schematic |
-| gain | near 5 mV/fC (reported) | 4.27 mV/fC | channel tt, schematic |
-| power, idle after calibration | <= 0.85 mW | 0.605 mW | channel tt, schematic |
-| HD3, 0.4 Vpp at 1 MHz | <= -43 dBc | -44.0 dBc | gm_hd3 tt, schematic (extracted: not drawn yet) |
-| HD3 compensation | >= 10 dB | 0 dB: **missed** (pair not built) | gm_compensation tt, schematic |
-| ENC | <= 400 e | 1061 e: **missed** (unit noise factor 78) | enc tt, schematic |
-| CSA loop phase margin | >= 55 deg | 81 deg | csa_loop tt, schematic |
-| common-mode loops' phase margin | >= 50 deg | node 1 89, node 2 58, replica 88 deg | cmfb_loop tt, schematic |
-| bias error after a supply ramp | <= 10% | 0.45% (node 1 at 0.401 V after the ramp) | startup tt, schematic |
-| servo, DAC buffer and shaper loops (own rows) | >= 45 deg | 87, 72, 79 deg | servo_loop, dac_loop, gm_loop tt, schematic |
-| comparator offset, sigma of 30 samples | reported (design target 0.65 mV) | 0.78 mV | cmp_offset tt, mismatch, schematic (make check) |
-| replica-to-shaper Gm ratio error, sigma of 30 samples | reported | 8.0% (the bench's replica reading is in question: a unit's Gm alone spreads about 1.4%) | gm_ratio tt, mismatch, schematic (make check) |
-| model rows, logic bench, reset test, OpenROAD run | see the specification | not built | signoff/pending |
+| figure | limit | tt | ss_hot | ff_cold | ss_cold | run (schematic) |
+|---|---|---|---|---|---|---|
+| code after calibration | - | 31 | 61 | 11 | 36 | channel |
+| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.017 to 1.058 us** | **1.070 to 1.126 us** | **1.035 to 1.122 us** | **1.014 to 1.163 us** | channel |
+| peaking time at the reset code 32, 20 fC before calibration | reported | 1.019 us | 1.540 us | 0.802 us | 1.202 us | channel |
+| calibration cycles (wrong comparator decisions) | <= 64 | 62 (0 of 6) | 62 (0 of 6) | 62 (0 of 6) | 62 (0 of 6) | channel |
+| INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.07% | **1.46%** | 0.10% | **1.37%** | channel |
+| residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.60 mV | -1.60 mV | -0.68 mV | -0.48 mV | channel |
+| gain | reported | 4.55 mV/fC | 4.06 mV/fC | 5.04 mV/fC | 3.93 mV/fC | channel |
+| power, idle after calibration | <= 0.85 mW at tt | 0.602 mW | 0.541 mW | 0.826 mW | 0.451 mW | channel |
+| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -54.89 | -49.78 | -52.26 | -44.31 | gm_hd3 (the row counts from the extracted unit, not drawn yet) |
+| HD3 compensation, pair on against off | >= 10 dB at tt | **4.77 dB** (Gm matched 0.02%) | | | | gm_compensation |
+| ENC | <= 400 e at tt, ss_hot | 254.8 e | **479.4 e** | | | enc |
+| ENC breakdown: CSA, parallel, shaper, other | reported | 128.6, 129.2, 170.8, 50.0 e | 173.0, 394.0, 186.5, 99.5 e | | | enc (the same .noise run) |
+| CSA loop phase margin | >= 55 deg | 81.0 | 84.6 | 81.2 | 80.2 | csa_loop |
+| common-mode loops, the lowest (node 1, node 2, replica, replica dummies) | >= 50 deg | 68.95 (89.5, 73.8, 69.0, 74.8) | 78.49 (90.4, 85.9, 78.5, 83.3) | 64.06 (89.9, 70.8, 64.1, 70.1) | 86.94 (90.5, 93.9, 86.9, 89.6) | cmfb_loop |
+| bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup |
+| servo, DAC buffer, shaper loops (ours) | >= 45 deg | 87.2, 71.9, 76.3 | 91.6, 74.3, 76.4 | 87.8, 68.2, 76.3 | 86.2, 76.2, 77.0 | servo_loop, dac_loop, gm_loop |
+| out less node 1 at rest (ours) | >= 0.2 V | 0.2032 | 0.2002 | 0.2048 | 0.2037 | csa_loop |
+| Mz against 32 Mf over node 1's swing (ours) | <= 2% | 0.99% | 1.37% | 1.11% | 0.88% | csa_loop |
+| unit noise factor at 30 kHz, 160 kHz, 1 MHz (ours) | <= 5 at tt, ss_hot | **6.03**, 4.78, 4.62 | **5.85**, 4.44, 4.24 | 5.93, 4.83, 4.69 | 12.48, 10.73, 10.58 | gm_unit |
+| unit Gm against input CM (ours) | <= 0.5%/100 mV | **1.57** | **1.91** | **5.63** | 0.32 | gm_unit |
+| unit Gm at vcm1 against vcm2 (ours) | <= 0.5% | 0.26% | 0.40% | 0.45% | 0.04% | gm_unit |
+| unit Gm 0.1 us after a 90 mV CM step (ours) | <= 0.5% | **16.1%** | **13.0%** | **23.5%** | **32.7%** | gm_unit |
+| tune range to spare at codes 0 and 63 (ours) | >= 5% each | 41.4%, 58.7% | 101.7%, 7.0% | 8.2%, 103.8% | 72.3%, 52.4% | gm_unit |
+| largest Gm step a code (ours) | <= 1.8% | 1.34% | 1.25% | 1.32% | 1.70% | gm_unit |
+| branch bias I/Gu (ours) | <= 0.2 V | 0.160 | 0.153 | 0.166 | 0.161 | gm_unit |
+| replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.54%, sigma 1.10% | | | | gm_ratio tt, mismatch (its known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in every sample) |
+| comparator offset, 30 samples | reported | CMP_SIGMA | | | | cmp_offset tt, mismatch |
+| model rows, logic bench, reset test, OpenROAD run, layout and extraction | see the specification | not built | | | | signoff/pending |
 
-The channel bench (benches/channel.sp: operating point, a 20 fC pulse at code 32, reset release, calibration,
-then 40, 32, 24, 16, 8 and 2 fC 25 us apart, 178 us in all) took 4.5 minutes at tt on one core of this
-machine (channel tt, the run above).
+The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
+pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
+2 fC 25 us apart, 198 us in all) took 18.5 minutes at tt, 20.8 at ss_hot, 19.0 at ff_cold and 21.1 at ss_cold on one core each of this machine (the runs above, four
+at once).
 
 Interface condition at outp and outn: the peak detector and its routing load each side with 100 fF
-nominal, +-50 fF; the replica carries the nominal's copy. The channel bench uses the nominal.
+nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench uses the nominal.
+`make channel-load` runs the channel at tt at both ends: at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
+
+Where the channel stands: the search calibrates at every corner within its 62 cycles, but the peaking
+time is 1.4 to 7% long at 2 fC (the replica does not track node 2's output common mode and damping)
+and grows with the charge by 4 to 15% (the unit's Gm after node 1's common-mode step), so
+peaking_time and INL are missed; the analysis is in doc/failures.md and the rows stand in
+signoff/pending.
 
 ## Set-up and use
 
@@ -78,16 +106,24 @@ installed):
 
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, with its reason. CI (.ci/run) runs `make check` on a clean clone; on this machine (8 cores)
-`make check` took about 11 minutes, its `signoff run` ending SIGNOFF OPEN with every failing row listed.
+signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
+
+Outside CI:
+
+    make channel-load    # the channel at tt with the peak detector's load at 50 and at 150 fF a side
+    make gm-ratio-known  # the gm_ratio bench's known answer alone (Cr scaled by 1.05)
+    make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
+    make pending         # the pending list
 
 ## Layout of the project
 
 - spice/: one block a file (spice/gen_tune_dac.py types out spice/tune_dac.sp and says so)
 - rtl/sar.sv, tb/sar_tb.sv: the calibration search and its directed Icarus bench
-- benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml
-- lugsail/: Python measurements (peaking time, INL, HD3, ENC, phase margin, the vtune search) and their
-  tests
+- benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
+  finds the channel's operating point in steps and then runs benches/channel.sp
+- lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
+  the crossings' tables) and their tests
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
-- doc/: design_review.md (the review findings and the runs that show them), design_review.rst (cases of
-  the second review), failures.md (design failures and attempts at missed limits)
+- tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
+- doc/: design_review.rst (the review table), failures.md (design failures and attempts at missed
+  limits), crossings.md (the crossings run)
