@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl channel channel-load gm-ratio-known check test sar-test signoff pending crossings clean
+.PHONY: setup rtl channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -60,6 +60,14 @@ crossings: setup rtl
 	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out $(BUILD)/crossings/$$corner 2>&1 | tee $(BUILD)/crossings/$$corner.log; done
 	$(PYTHON) -m lugsail.crossings $(BUILD)/crossings > $(BUILD)/crossings/tables.md
+
+# doc/channel.png from the channel at the four corners, run side by side (about 20 minutes)
+PLOT_CORNERS := tt ss_hot ff_cold ss_cold
+plots: setup rtl
+	for corner in $(PLOT_CORNERS); do \
+	  $(SIGNOFF) sim signoff/lugsail.toml channel --corner $$corner --out $(BUILD)/plots/$$corner > $(BUILD)/plots-$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) doc/plot_channel.py $(foreach corner,$(PLOT_CORNERS),$(BUILD)/plots/$(corner)/spec/channel/$(corner)) doc/channel.png
 
 pending:
 	@echo "Pending (signoff/pending):"

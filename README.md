@@ -83,6 +83,16 @@ pulse at code 32 after the start-up has settled, reset release, calibration, the
 2 fC 25 us apart, 198 us in all) took 18.5 minutes at tt, 20.8 at ss_hot, 19.0 at ff_cold and 21.1 at ss_cold on one core each of this machine (the runs above, four
 at once).
 
+![The channel at tt: output and code against time; peaking time against charge at the four corners](doc/channel.png)
+
+doc/channel.png is drawn by doc/plot_channel.py (`make plots`) from the four channel runs of the table
+(schematic).
+
+The crossings of the range (fast NMOS hot at 1.08 V, ss and ff against the passives' corners, sf and
+fs hot and cold) are in doc/crossings.md, from `make crossings` (schematic): HD3 at 85 C with fast
+NMOS (-39.4 and -40.9 dBc), the tune window against rppd's spread at x_ff_wcs and x_ss_bcs, and the
+CSA's headroom hot at 1.08 V are missed there and listed in signoff/pending.
+
 Interface condition at outp and outn: the peak detector and its routing load each side with 100 fF
 nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench uses the nominal.
 `make channel-load` runs the channel at tt at both ends: at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
@@ -113,6 +123,7 @@ Outside CI:
     make channel-load    # the channel at tt with the peak detector's load at 50 and at 150 fF a side
     make gm-ratio-known  # the gm_ratio bench's known answer alone (Cr scaled by 1.05)
     make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
+    make plots           # the channel at the four corners side by side, then doc/channel.png
     make pending         # the pending list
 
 ## Layout of the project
@@ -126,4 +137,4 @@ Outside CI:
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
 - doc/: design_review.rst (the review table), failures.md (design failures and attempts at missed
-  limits), crossings.md (the crossings run)
+  limits), crossings.md (the crossings run), channel.png and its generator plot_channel.py
