@@ -14,6 +14,7 @@ The figures come from lugsail.channel_post, on the channel.txt and decisions.txt
 
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -32,8 +33,8 @@ TRAN_MINUTES = 100
 
 
 def body(corner, logic):
-    """The bench deck at this corner: the project's files that it includes typed in (so that $ROOT, the
-    logic's path, is set in them too) after the corner's preamble, the logic's switch set, and the
+    """The bench deck at this corner: the project's files that it includes typed in (so that the logic's
+    $ROOT path is seen in them too) after the corner's preamble, the logic's switch set, and the
     bench's load parameter from the sign-off run where one is given."""
     lines = DECK.read_text().splitlines()
     kept = []
@@ -43,9 +44,17 @@ def body(corner, logic):
         else:
             kept.append(line)
     deck = "\n".join([lines[0], corner.preamble(stdcells=True), *kept])
-    if "$ROOT" not in deck:
-        raise ngspice.SimulationError("the channel deck names no $ROOT for its logic")
-    deck = deck.replace("$ROOT", str(corner.root))
+    # ngspice lowercases the netlist, quoted paths too, so each $ROOT file (the compiled logic) is
+    # copied into the run folder and named there without a directory
+    files = re.findall(r"\$ROOT/([^\s\"\]]+)", deck)
+    if not files:
+        raise ngspice.SimulationError("the channel deck names no $ROOT file for its logic")
+    for name in files:
+        source = corner.root / name
+        if Path(name).name != Path(name).name.lower():
+            raise ngspice.SimulationError(f"{name}: ngspice would read its name in lower case")
+        shutil.copyfile(source, corner.folder / Path(name).name)
+        deck = deck.replace(f"$ROOT/{name}", Path(name).name)
     deck, count = re.subn(r"(?m)^\.param logic\s*=\s*\d+\s*$", f".param logic={logic}", deck)
     if count != 1:
         raise ngspice.SimulationError("the channel deck sets no .param logic")

@@ -75,7 +75,7 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | largest Gm step a code (ours) | <= 1.8% | 1.34% | 1.25% | 1.32% | 1.70% | gm_unit |
 | branch bias I/Gu (ours) | <= 0.2 V | 0.160 | 0.153 | 0.166 | 0.161 | gm_unit |
 | replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.54%, sigma 1.10% | | | | gm_ratio tt, mismatch (its known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in every sample) |
-| comparator offset, 30 samples | reported | CMP_SIGMA | | | | cmp_offset tt, mismatch |
+| comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
 | model rows, logic bench, reset test, OpenROAD run, layout and extraction | see the specification | not built | | | | signoff/pending |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC

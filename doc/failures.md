@@ -288,7 +288,9 @@ replica's dummies, and are not the cause. Attempts, each a scratch copy of the c
 project's files by path, so the $ROOT in spice/channel.sp's d_cosim line reached ngspice unset; d_cosim
 said only "Unable to open input file" and the transient ran its 198 us with no search (28 minutes at
 tt, no calibration, no figure). Fix: the bench types the included files into its deck and sets $ROOT
-in them, and a log line "unable to open" now voids any run (lugsail/ngspice.py, with its test).
+in them, and a log line "unable to open" now voids any run (lugsail/ngspice.py, with its test). Then a
+copy under a folder with capitals failed the same way: ngspice lowercases the whole netlist, quoted
+paths too. The bench now copies the compiled logic into its run folder and names it there alone.
 
 **The second-cut channel at the four corners: peaking time and INL missed (peaking_time attempt 1;
 channel tt, ss_hot, ff_cold, ss_cold, schematic).** After calibration (codes 31, 61, 11, 36; 62 cycles
