@@ -104,7 +104,7 @@ a bench; *minor* makes a figure hard to read.
      - serious
      - Class-AB CM sink on node 1 (NMOS pair, off at rest), turned on about nUt ln 5 above vcm1 by its own
        comparison with vcm1, several uA when on.
-     - gm_unit: gm_cm_step_pct 16.1, 13.0, 23.5, 32.7% at tt, ss_hot, ff_cold, ss_cold against 0.5 (missed; open, doc/failures.md); channel tp at 2 and 40 fC and INL at every corner.
+     - gm_unit: gm_cm_step_pct 16.1, 13.0, 23.5, 32.7% at tt, ss_hot, ff_cold, ss_cold against 0.5 (missed; open, doc/failures.md); channel tp at 2 and 40 fC and INL at every corner. With the sink's threshold lowered (scratch copies, not kept) tt's spread falls to 0.9%, ss_cold's stays at 14%.
    * - R13
      - The second cut's noise rules still allowed F of 5 to 7.
      - serious

@@ -100,8 +100,10 @@ nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench 
 Where the channel stands: the search calibrates at every corner within its 62 cycles, but the peaking
 time is 1.4 to 7% long at 2 fC (the replica does not track node 2's output common mode and damping)
 and grows with the charge by 4 to 15% (the unit's Gm after node 1's common-mode step), so
-peaking_time and INL are missed; the analysis is in doc/failures.md and the rows stand in
-signoff/pending.
+peaking_time and INL are missed. A lower threshold of node 1's common-mode sink holds the spread at
+tt to 0.9% (1.023 to 1.032 us) but not at ss_cold (14%), and takes node 1's loop from its cmfb at
+ff_cold, so it is not kept; the three attempts and the analysis are in doc/failures.md and the rows
+stand in signoff/pending.
 
 ## Set-up and use
 

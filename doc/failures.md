@@ -312,6 +312,23 @@ needs a triode-drain reference free of the input common mode (unit_cm_step), and
 of node 2's output common mode and damping; centring the calibration's target on the charge range
 would not bring ss_cold's 15% inside 10%.
 
+**Peaking time against charge, attempts 2 and 3: the node-1 sink's threshold (channel tt and
+ss_cold, cmfb_loop tt and ff_cold, schematic, scratch copies of the shaper).** The sink's 5:1 mirror
+sets its threshold ~55 mV above vcm1, so a 40 fC hit leaves node 1's common mode that far up while the
+pulse rises. (2) Mirror 2:1 (~25 mV): tt 1.019 to 1.041 us (spread 2.1% from 4.1%), INL 0.05%; ss_cold
+1.014 to 1.159 us, INL 1.16%; ENC at tt 256.3 e (254.8 before). (3) Mirror 1:1 (the sink a
+proportional common-mode loop at rest): tt 1.023 to 1.032 us (0.9%), INL 0.10%; ss_cold 1.013 to
+1.158 us, INL 0.80%. Both hold the charge dependence at tt, not at ss_cold, where the spread stays at
+14%: there the unit's own response to a common-mode step (gm_cm_step_pct 32.7%) and not the sink's
+threshold sets it. Neither is kept: at ff_cold, where the node-1 cmfb's offset is up to ~35 mV, the sink
+conducts at rest and takes node 1's common mode from the cmfb, whose loop then has no gain at its
+lowest frequency (cmfb_loop ff_cold fails in both); a lower threshold needs a bench that measures the
+sink and cmfb as one loop (broken at node 1's common-mode sense) and a cmfb offset well under the
+threshold. Analysis of the row: after calibration the channel is slow at 2 fC by the replica's tracking
+error (1.4 to 7%), and slower at 40 fC by the unit's Gm after node 1's step (4 to 15%); the limit needs
+both under about 3%, which takes a triode-drain reference free of the input common mode in the unit
+and a replica that copies node 2's output common mode and damping. Not met.
+
 **Power at tt over 0.85 mW (channel tt, schematic).** 0.856 mW with the second-cut unit: fifteen
 replica units (two integrating, thirteen dummies) at 12.8 uA each stay on after the search. Fix: the
 replica's and the comparator's bias lines are shorted to vss by done (spice/channel.sp).
