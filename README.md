@@ -119,6 +119,9 @@ installed):
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
+On this machine (8 cores) a clean clone's .ci/run took 39 minutes, 35 of them in `signoff run`'s spec
+group (the four channel runs side by side, about 20 minutes each), and ended SIGNOFF OPEN with every
+failing row in signoff/pending.
 
 Outside CI:
 
