@@ -74,6 +74,9 @@ def control(deck, lines):
     return deck[:start] + "\n".join([".control", *lines, ".endc"]) + deck[end + len(".endc"):]
 
 
+# A .nodeset line with its continuation lines
+NODESET = re.compile(r"(?m)^\.nodeset.*\n(?:\+.*\n)*")
+
 # The reset code, and the lowest CSA output that is its working state (the railed one is near 0.1 V)
 RESET_CODE = 32
 CSA_OUT_MIN = 0.3
@@ -96,14 +99,21 @@ def channel_node(node):
     return f"xchannel.{node}"
 
 
+def under_channel(nodes, skipped=()):
+    """{node: volts} of a block's deck under the channel's names, less the nodes it has no counterpart of."""
+    renamed = {}
+    for node, value in nodes.items():
+        name = channel_node(node)
+        if name and node not in skipped:
+            renamed[name] = value
+    return renamed
+
+
 def front_end_nodes(corner):
     """Node voltages of the front end alone at the reset code (the ENC bench's circuit, from the first
     of its ways that reaches a DC operating point), under the channel's names."""
-    circuit = enc.converging_front_end(corner, RESET_CODE, "op_fe")
-    nodes = enc.op_nodes(corner, circuit, "channel_fe")
-    if nodes is None:
-        raise ngspice.SimulationError("the front end's operating point fell back to a transient one")
-    return {channel_node(node): value for node, value in nodes.items() if channel_node(node)}
+    _, nodes = enc.converging_front_end(corner, RESET_CODE, "op_fe")
+    return under_channel(nodes)
 
 
 def replica_nodes(corner):
@@ -111,7 +121,7 @@ def replica_nodes(corner):
     closed, sample and strobe low), under the channel's names."""
     bits = "\n".join(f"vd{bit} d{bit} 0 {corner.vdd if RESET_CODE >> bit & 1 else 0}" for bit in range(6))
     deck = "\n".join([
-        "* replica operating point", corner.preamble("spice/replica.sp", stdcells=True),
+        corner.preamble("spice/replica.sp", stdcells=True),
         tuning.bias_block({"ib_replica", "ib_dac", "ib_cmp"}), bits,
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 vtune ib_dac tune_dac",
         "xreplica vdd 0 vtune sub_en vcm2 vrefp vrefn vthp vthn rep_rst rep_int rep_chop ib_replica "
@@ -119,28 +129,21 @@ def replica_nodes(corner):
         "xcmp vdd 0 rep_outp rep_outn vcm2 sample strobe cmp_outp cmp_outn ib_cmp comparator",
         "vsub sub_en 0 {vdd}", "vrst rep_rst 0 {vdd}", "vint rep_int 0 0", "vchop rep_chop 0 0",
         "vsmp sample 0 0", "vstb strobe 0 0", ".options reltol=1e-4",
-        ".nodeset v(rep_outp)=0.30 v(rep_outn)=0.50",
-        ".control", "op", "set filetype=ascii", "write channel_rep.raw", ".endc", ".end"])
-    log = ngspice.run(deck, corner.folder, "channel_rep")
-    if "Transient op started" in log:
+        ".nodeset v(rep_outp)=0.30 v(rep_outn)=0.50"])
+    nodes = enc.op_nodes(corner, deck, "channel_rep")
+    if nodes is None:
         raise ngspice.SimulationError("no DC operating point of the replica alone in reset")
-    nodes = ngspice.node_voltages(corner.folder / "channel_rep.raw")
-    skipped = ("ib_csa", "ib_servo", "ib_shaper", "sample", "strobe")
-    return {channel_node(node): value for node, value in nodes.items()
-            if channel_node(node) and node not in skipped}
+    return under_channel(nodes, skipped=("ib_csa", "ib_servo", "ib_shaper", "sample", "strobe"))
 
 
 def bench_guesses(deck):
     """The bench deck's own .nodeset guesses, as {node: volts}."""
     found = {}
-    for block in re.findall(r"(?m)^\.nodeset.*\n(?:\+.*\n)*", deck):
+    for block in NODESET.findall(deck):
         found.update((node, float(value)) for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*([-+0-9.eE]+)", block))
     if not found:
         raise ngspice.SimulationError("the channel deck has no .nodeset guesses")
     return found
-
-
-nodeset = enc.nodeset
 
 
 def main():
@@ -149,8 +152,8 @@ def main():
     front = front_end_nodes(corner)
     op = re.sub(r"(?m)^\.save.*\n(?:\+.*\n)*", "", body(corner, 0))  # every node saved
     guesses = {**bench_guesses(op), **replica_nodes(corner), **front}
-    op = re.sub(r"(?m)^\.nodeset.*\n(?:\+.*\n)*", "", op)
-    op = op.replace(".control", nodeset(guesses, "the bench's guesses, then the front end alone") + "\n.control", 1)
+    op = NODESET.sub("", op)
+    op = op.replace(".control", enc.nodeset(guesses, "the bench's guesses, then the front end alone") + "\n.control", 1)
     op = control(op, ["op", "set filetype=ascii", "write channel_op.raw"])
     ngspice.run(op, folder, "channel_op", minutes=OP_MINUTES)
     nodes = ngspice.node_voltages(folder / "channel_op.raw")
@@ -160,9 +163,9 @@ def main():
     for node in ("in", "xchannel.csa_out", "outp", "outn", "xchannel.rep_outp", "xchannel.rep_outn",
                  "xchannel.vtune"):
         print(f"op_{node.replace('xchannel.', '')}_v = {nodes[node]:.4f}")
-    (folder / "channel_nodeset.inc").write_text(nodeset(nodes, "operating point at the reset state, from channel_op") + "\n")
+    (folder / "channel_nodeset.inc").write_text(enc.nodeset(nodes, "operating point at the reset state, from channel_op") + "\n")
     deck = body(corner, 1)
-    deck = re.sub(r"(?m)^\.nodeset.*\n(?:\+.*\n)*", "", deck)  # the bench's own guesses, superseded
+    deck = NODESET.sub("", deck)  # the bench's own guesses, superseded
     deck = deck.replace(".control", ".include channel_nodeset.inc\n.control", 1)
     ngspice.run(deck, folder, "channel", minutes=TRAN_MINUTES)
     print(channel_post.report(channel_post.figures(folder / "channel.txt", corner.vdd),
