@@ -36,9 +36,4 @@ xrc3 vdd sc3 vss rppd w=0.5u l=1750u
 xrc4 vdd sc4 vss rppd w=0.5u l=1750u
 xrc5 vdd sc5 vss rppd w=0.5u l=1750u
 
-* Wire estimates
-cwctl ctl vss 20f
-cwdd dd vss 3f
-cwta ta vss 3f
-cwtb tb vss 3f
 .ends cmfb

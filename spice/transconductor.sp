@@ -7,8 +7,10 @@ xmbp pb ib vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.5
 xmpb pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u             ; PMOS reference, weak inversion
 
 * Triode pair: the V-I element, sources at vss, gates at vtune
-xtp tp vtune vss vss sg13_lv_nmos w=0.3u l=18u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u          ; 5.4 um^2: its channel charge on tp is a third of 0.5/30's, the drain loop twice as fast
-xtn tn vtune vss vss sg13_lv_nmos w=0.3u l=18u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtp1 tp vtune tpm vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u         ; two halves in series of 0.3/8.65, the Gm of one 0.3/18 (the split lowers it 3.6% at one length): 5.2 um^2, a third of 0.5/30's channel charge on tp
+xtp2 tpm vtune vss vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u         ; halves drawn ABBA with tn's
+xtn1 tn vtune tnm vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtn2 tnm vtune vss vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Regulated feeds: each triode's current comes straight from the opposite output
 xfp outn gp tp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 0.1 to 0.6 uA, weak inversion
@@ -65,8 +67,10 @@ xdp hp lp lp hp sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u 
 xdn hn ln ln hn sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xklp lp ib vss vss sg13_lv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; ~20 nA from ib
 xkln ln ib vss vss sg13_lv_nmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1 outp ln s1 s1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; a quarter of the replica: ~7 nA (DC a3 of the unit alone -0.11 /V^2)
-xs2 outn lp s2 s2 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1a outp ln s1m s1 sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; two halves in series, 1/2 in all: a quarter of the replica, ~7 nA
+xs1b s1m ln s1 s1 sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; halves drawn ABBA with s2's
+xs2a outn lp s2m s2 sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2b s2m lp s2 s2 sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw1 m1 sub_en s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; source switch
 xw2 m2 sub_en s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -76,14 +80,4 @@ xon outn cmc son vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xrop vdd sop vss rppd w=0.5u l=1750u                                                         ; 900k
 xron vdd son vss rppd w=0.5u l=1750u
 
-* Wire estimates
-cwtp tp vss 5f
-cwtn tn vss 5f
-cwup up vss 3f
-cwun un vss 3f
-cwgp gp vss 3f
-cwgn gn vss 3f
-cwcu cu vss 5f
-cwop outp vss 10f
-cwon outn vss 10f
 .ends transconductor
