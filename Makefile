@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -19,6 +19,20 @@ rtl: $(BUILD)/sar.vvp
 $(BUILD)/sar.vvp: rtl/sar.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# Drawn blocks: Magic places the kit's device generators, then the GDS gets the layers that Magic
+# does not write (layout/finish_gds.py)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS := transconductor cmfb
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	test -s $(BUILD)/layout/$*/$*.gds || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish_gds.py $(BUILD)/layout/$*/$*.gds $@
 
 # The whole channel at the typical corner, with the search acting through d_cosim
 channel: setup rtl
