@@ -422,3 +422,15 @@ would match the diode's 217 e; it gives twice the power, as a device with only a
 (forward and reverse currents both noisy) does. The fix is in the CSA's reset path (Mf's source-drain
 voltage or I0's share), outside the unit; the shaper's share cannot bring the total under 400 e while
 the parallel noise is 394 e.
+
+## Layout: cmfb
+
+**EXTBlock gaps between rppd arrays.** Cause: Magic writes no EXTBlock over rppd; drawn per generator
+cell from that cell's pSD, it left 0.12 um gaps where two arrays meet at the 0.98 um strip pitch, six
+EXTB.b errors (0.31 um). Fix: layout/finish_gds.py draws EXTBlock once in the top cell from the merged
+pSD over PolyRes, with gaps under 0.31 um closed.
+
+**Gate stubs past the contact bar.** Cause: the M1 stub from a gate contact bar was a wire centred on
+the bar and ran half its width past it, 0.16 um from the source strip in the middle of a two-finger
+piece (13 M1.b errors, 0.18 um). Fix: a stub starts at the bar's centre line and grows only at its
+track's end.
