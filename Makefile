@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout layout-png channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -34,6 +34,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $(BUILD)/layout/$*/$*.gds $@
 
+# A small picture of each drawn block for doc/ (a block not drawn yet fails here)
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
 # The whole channel at the typical corner, with the search acting through d_cosim
 channel: setup rtl
 	$(SIGNOFF) sim signoff/lugsail.toml channel --corner tt
@@ -60,7 +66,7 @@ $(BUILD)/sar_tb.vvp: rtl/sar.sv tb/sar_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/sar.sv tb/sar_tb.sv
 
-signoff: setup rtl
+signoff: setup rtl layout
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Each block's shortest bench at the crossings of the operating range (benches/crossings.toml), once,

@@ -62,4 +62,4 @@ def render(gds, png, width):
 if __name__ == "__main__":
     if len(sys.argv) < 3:
         sys.exit("usage: render.py IN.gds OUT.png [WIDTH]")
-    render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) > 3 else 1000)
+    render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) > 3 else 900)

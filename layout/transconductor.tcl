@@ -1,20 +1,19 @@
-# Unit transconductor: kit device generators in rows, wired by risers, channel tracks and spines
-#
-# Layers: Metal1 inside devices and ties, Metal2 risers from each terminal up into the channel
-# above its row, Metal3 one track a net in each channel, Metal4 one spine a net joining its
-# tracks; Metal5 and TopMetal1 only at the MIM capacitors, which lie right of the spine range.
+# Unit transconductor layout: the kit's generators in rows, wired by Magic paint
 
 drc off
 load transconductor -silent
 box values 0 0 0 0
 
-# Geometry
+# Metal2 risers, Metal3 channel tracks, Metal4 spines; MIMs right of the spines
 set trackpitch 0.6
 set spinepitch 0.8
 set devicegap 1.0
 set wellgap 2.0
 set rowgap 1.0
 
+# p and n twins
+set twins {inp inn outp outn tp tn tpm tnm up un gp gn ap an ep en hp hn lp ln s1 s2 s1m s2m
+    m1 m2 zp zn sop son}
 set pins {}
 set ytop 0.0
 array set spinex {}
@@ -23,12 +22,23 @@ array set cells {}
 
 proc um {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 
+# -1 p half, 1 n half, 0 shared
+proc side {net} {
+    set i [lsearch -exact $::twins $net]
+    expr {$i < 0 ? 0 : ($i % 2 ? 1 : -1)}
+}
+
+proc twin {net} {
+    set i [lsearch -exact $::twins $net]
+    expr {$i < 0 ? "" : [lindex $::twins [expr {$i ^ 1}]]}
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
-# Via from metal n to metal n+1, with pads on both
+# Via, metal n to n+1
 proc via {n x y {pad 0.3}} {
     set metals {"" m1 m2 m3 m4 m5}
     set h [expr {$pad / 2.0}]
@@ -37,12 +47,12 @@ proc via {n x y {pad 0.3}} {
     rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# A terminal that rises on Metal2 into the channel above its row
+# Terminal rising to its row's channel
 proc pin {net x y {width 0.3}} {
     lappend ::pins [list $net $x $y $width]
 }
 
-# A kit cell placed with its lower left at (x, y); returns its bounding box
+# Kit cell at lower left; its box
 proc place {name generator params x y} {
     set key "$generator $params"
     if {![info exists ::cells($key)]} {
@@ -56,19 +66,19 @@ proc place {name generator params x y} {
     return $bbox
 }
 
-# MOS at the cursor: fingers of width fw, drains and sources alternating from the left,
-# gate strip on top led out to the right
+# MOS: fw is one finger's width; drain leftmost, gate led out right
 proc mos {name type fw l nf nets} {
     lassign $nets drain gate source
     set params [list w $fw l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
     lassign [place $name sg13_lv_$type $params $::cursor $::ydevice] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
+    # generator's contact pitch
     set pitch [expr {$l + 0.38}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
         pin [expr {$i % 2 ? $source : $drain}] $x [expr {$y1 - 0.45}] 0.2
         if {$fw < 0.4} {
-            # narrow fingers: contact metal under the kit's minimum area
+            # narrow finger: Metal1 area
             rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.74}] [expr {$x + 0.15}] [expr {$y1 - 0.415}]
         }
     }
@@ -80,11 +90,12 @@ proc mos {name type fw l nf nets} {
     set ::rowtop [expr {max($::rowtop, $y1)}]
 }
 
-# rppd of nseg straight stripes in series (an even number, both ends on top), guard ring on vss
+# rppd: even stripe count, both ends on top
 proc res {name l nseg ends} {
     set params [list w 0.5 l $l nx $nseg bar 0 guard 1 vias 0]
     lassign [place $name rppd $params $::cursor $::ydevice] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
+    # heads 1.21 um inside the guard ring's box
     set top [expr {$y1 - 1.21}]
     set bottom [expr {$y0 + 1.21}]
     for {set i 0} {$i < $nseg - 1} {incr i} {
@@ -105,11 +116,10 @@ proc res {name l nseg ends} {
     set ::rowtop [expr {max($::rowtop, $y1)}]
 }
 
-# MIM capacitor: top plate led up on TopMetal1, bottom plate on a Metal5 tab, both brought
-# down to Metal2 above the capacitor
-proc cap {name w nets} {
+# MIM, lifted; both plates down to Metal2 above it
+proc cap {name w lift nets} {
     lassign $nets top bottom
-    lassign [place $name cap_cmim [list w $w l $w] $::cursor $::ydevice] x0 y0 x1 y1
+    lassign [place $name cap_cmim [list w $w l $w] $::cursor [expr {$::ydevice + $lift}]] x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2.0}]
     set y [expr {$y1 + 0.8}]
     set xt [expr {$cx + 1.0}]
@@ -128,7 +138,7 @@ proc cap {name w nets} {
     set ::rowtop [expr {max($::rowtop, $y + 0.9)}]
 }
 
-# Tie strip: psub ties on vss under NMOS, nsub ties in a PMOS well; riser at the left end
+# Tie strip, riser at left
 proc tie {kind net x1 x2 y} {
     rect ${kind}c $x1 $y $x2 [expr {$y + 0.3}]
     rect ${kind}d [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.37}]
@@ -136,6 +146,7 @@ proc tie {kind net x1 x2 y} {
     pin $net [expr {$x1 + 0.15}] $y
 }
 
+# Row: ties, devices, channel
 proc row {kind body} {
     set ::kind $kind
     set ::rowbase [expr {$::ytop + $::rowgap}]
@@ -151,24 +162,28 @@ proc row {kind body} {
     channel
 }
 
-# Devices sharing one bulk: a PMOS group gets its own well and tie strip
+# One bulk; PMOS: own well and ties, equal margins
 proc group {bulk body} {
     if {$::kind ne "pmos"} { uplevel 1 $body; return }
     set start $::cursor
     set ::cursor [expr {$start + 1.2}]
     uplevel 1 $body
-    set end [expr {$::cursor - $::devicegap + 0.4}]
-    tie ns $bulk [expr {$start + 0.45}] [expr {$end - 0.4}] $::ytie
+    set end [expr {$::cursor - $::devicegap + 0.96}]
+    tie ns $bulk [expr {$start + 0.45}] [expr {$end - 0.45}] $::ytie
     rect nwell $start [expr {$::ytie - 0.4}] $end $::rowtop
     set ::cursor [expr {$end + $::wellgap}]
 }
 
-# The channel above a row: a Metal3 track for each net, each riser via'd onto its own track
+# Channel: one track a net, twins apart
 proc channel {} {
     set order {}
     foreach p $::pins { lappend order [lindex $p 0] }
     set nets {}
-    foreach n $order { if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
+    foreach side {0 -1 1} {
+        foreach n $order {
+            if {[side $n] == $side && [lsearch -exact $nets $n] < 0} { lappend nets $n }
+        }
+    }
     set y0 [expr {$::rowtop + 0.75}]
     foreach net $nets {
         set ty($net) [expr {$y0 + [lsearch -exact $nets $net] * $::trackpitch}]
@@ -191,10 +206,10 @@ proc channel {} {
     set ::ytop [expr {$y0 + ([llength $nets] - 1) * $::trackpitch + 0.15}]
 }
 
-# A Metal4 spine for each net with tracks in more than one channel, in the free slot nearest
-# the middle of its tracks
+# Spines: nearest free slot, three from the twin
 proc spines {xlo xhi} {
     set taken {}
+    array set slot {}
     foreach net [lsort [array names ::tracks]] {
         set list $::tracks($net)
         if {[llength $list] < 2} { continue }
@@ -205,9 +220,12 @@ proc spines {xlo xhi} {
         for {set x $xlo} {$x <= $xhi} {set x [expr {$x + $::spinepitch}]} {
             set key [um $x]
             if {[lsearch -exact $taken $key] >= 0} { continue }
+            set other [twin $net]
+            if {[info exists slot($other)] && abs($x - $slot($other)) < 2.5 * $::spinepitch} { continue }
             if {$best eq "" || abs($x - $want) < abs($best - $want)} { set best $x }
         }
         lappend taken [um $best]
+        set slot($net) $best
         set ylo 1e9
         set yhi -1e9
         foreach t $list {
@@ -222,7 +240,7 @@ proc spines {xlo xhi} {
     }
 }
 
-# Port label on the net's spine, or on its only track
+# Port on spine or track
 proc port_label {net} {
     if {[info exists ::spinex($net)]} {
         lassign $::spinex($net) x y
@@ -240,7 +258,7 @@ proc port_label {net} {
 
 set xstart 1.0
 
-# Resistors and capacitors
+# Resistors, capacitors
 row res {
     res xrop 87.5 20 {vdd sop}
     res xron 87.5 20 {vdd son}
@@ -251,17 +269,17 @@ row res {
     res xrzp 75 2 {zp vss}
     res xrzn 75 2 {zn vss}
     set capstart $cursor
-    cap xczp 8 {gp zp}
-    cap xczn 8 {gn zn}
+    cap xczp 8 78 {gp zp}
+    cap xczn 8 78 {gn zn}
 }
 
-# Bias sinks for the replica diodes
+# Replica diode sinks
 row nmos {
     mos xklp nmos 0.5 50 1 {lp ib vss}
     mos xkln nmos 0.5 50 1 {ln ib vss}
 }
 
-# Triode pair ABBA between dummies, feeds, sub pair switches, drain-loop mirror
+# Triode halves ABBA, feeds, switches, CM mirror
 row nmos {
     mos xdt1 nmos 0.3 8.65 1 {vss vss vss}
     mos xtp1 nmos 0.3 8.65 1 {tp vtune tpm}
@@ -287,7 +305,7 @@ row nmos {
     mos xmgn nmos 2 4 1 {gn an vss}
 }
 
-# Tails and the PMOS reference, one mirror family
+# pb mirror family
 row pmos {
     group vdd {
         mos xtap pmos 2 2 8 {ep pb vdd}
@@ -300,20 +318,20 @@ row pmos {
     }
 }
 
-# Input devices ABBA (xap with xan, xhp with xhn), level shifts
+# Shifts; xap with xan, xhp with xhn ABBA
 row pmos {
+    group up { mos xup pmos 6 0.25 8 {vss tp up} }
+    group un { mos xun pmos 6 0.25 8 {vss tn un} }
     group ep { mos xda1 pmos 4 1 1 {ep ep ep}; mos xap_1 pmos 4 1 2 {ap inp ep} }
     group en { mos xan_1 pmos 4 1 2 {an inn en}; mos xan_2 pmos 4 1 2 {an inn en} }
     group ep { mos xap_2 pmos 4 1 2 {ap inp ep}; mos xda2 pmos 4 1 1 {ep ep ep} }
     group hp { mos xdh1 pmos 4 1 1 {hp hp hp}; mos xhp_1 pmos 4 1 2 {vss inp hp} }
     group hn { mos xhn_1 pmos 4 1 2 {vss inn hn}; mos xhn_2 pmos 4 1 2 {vss inn hn} }
     group hp { mos xhp_2 pmos 4 1 2 {vss inp hp}; mos xdh2 pmos 4 1 1 {hp hp hp} }
-    group up { mos xup pmos 6 0.25 8 {vss tp up} }
-    group un { mos xun pmos 6 0.25 8 {vss tn un} }
     group ur { mos xur pmos 6 0.25 8 {vss vdref ur} }
 }
 
-# Error-amplifier feedback devices ABBA (xbp with xbn), subthreshold pair ABBA, chain centre
+# xbp with xbn ABBA, subthreshold halves ABBA, chain centre
 row pmos {
     group ep { mos xdb1 pmos 4 1 1 {ep ep ep}; mos xbp_1 pmos 4 1 2 {gp up ep} }
     group en { mos xbn_1 pmos 4 1 2 {gn un en}; mos xbn_2 pmos 4 1 2 {gn un en} }
@@ -326,7 +344,7 @@ row pmos {
     group hn { mos xdn pmos 2 2 2 {hn ln ln} }
 }
 
-# Shift sources, output sources, replica shift
+# Shift and output sources, replica shift
 row pmos {
     group vdd {
         mos xsup pmos 2 4 1 {up cu vdd}

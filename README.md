@@ -42,8 +42,8 @@ through d_cosim with Icarus, behind kit standard-cell buffers and bridges with e
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
-the model. Nothing is drawn or extracted yet and the model is not built: every figure below is from the
-schematic. Runs are `signoff sim signoff/lugsail.toml BENCH --corner CORNER` on this machine (the
+the model. Only the unit transconductor is drawn (Drawn blocks, below) and the model is not built: every
+figure in this table is from the schematic. Runs are `signoff sim signoff/lugsail.toml BENCH --corner CORNER` on this machine (the
 channel: `make channel` at tt); `make check` runs the same benches through `signoff run`, and
 signoff/pending lists what is not met. Missed figures are in bold.
 
@@ -105,6 +105,41 @@ tt to 0.9% (1.023 to 1.032 us) but not at ss_cold (14%), and takes node 1's loop
 ff_cold, so it is not kept; the three attempts and the analysis are in doc/failures.md and the rows
 stand in signoff/pending.
 
+## Drawn blocks
+
+The unit transconductor is drawn: layout/transconductor.tcl has Magic place the kit's own device
+generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) in rows and wire them. Each terminal rises on
+Metal2 into the channel above its row, each net has one Metal3 track in a channel, and one Metal4 spine
+a net joins its tracks from row to row; the two halves' nets keep apart (no p net's track or spine
+beside its n twin's). layout/finish_gds.py adds the EXTBlock that Magic leaves out over the rppd
+bodies. `make build/layout/transconductor.gds` builds it (`make layout` also builds the cmfb);
+`make doc/transconductor_layout.png` draws the picture below (`make layout-png` draws every block).
+
+- Matching: the triode pair's series halves in one row ABBA (xtp1 xtn1 xtn2 xtp2) between dummies; the
+  subthreshold pair's halves the same (xs1a xs2a xs2b xs1b); xap with xan, xbp with xbn and xhp with
+  xhn each as two ng=2 pieces ABBA between dummies, each piece in a well on its own source, the well's
+  edge as far from the first device's diffusion as from the last one's. The pb mirror family (tails,
+  xmpb) in one row; mirrors side by side.
+- rppd: straight 0.5 um stripes in series joined by Metal1, each resistor in its own substrate guard
+  ring: 486 um as 6 x 81, 1750 um as 20 x 87.5, 150 um as 2 x 75; the extracted series lengths equal
+  the schematic's.
+- Ties: a substrate tie strip under every NMOS row and a well tie strip in every well; every part of an
+  N+ area outside a well lies within 5 um of a substrate tie (LU.b asks 20).
+- Size 104.6 x 194.2 um; `signoff run signoff/transconductor.toml`: SIGNOFF PASS (the kit's DRC clean,
+  LVS match), transconductor.area_um2 = 20303, transconductor.wiring_fF = 1401 (871 of it on vss; the
+  loop nodes gp 42, gn 45, up 31, un 31, tp 26, tn 18 fF).
+
+| unit_alone (`signoff sim signoff/transconductor.toml unit_alone --corner C`) | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| gu_us, extracted (schematic) | 2.6385 (2.6385) | 1.7519 (1.7519) | 3.4719 (3.4720) | 2.3580 (2.3580) |
+| phase_1m_deg, extracted (schematic) | 4.92 (2.89) | 7.26 (4.02) | 3.31 (2.17) | 14.33 (5.40) |
+| idd_ua, extracted (schematic) | 13.561 (13.563) | 13.069 (13.071) | 15.538 (15.541) | 10.929 (10.931) |
+
+The wiring adds phase lead at 1 MHz, most at ss_cold: the u nodes' capacitance (up and un, chiefly to
+vss inside the 8-finger shifts) slows the drain loops.
+
+![The unit transconductor's layout](doc/transconductor_layout.png)
+
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine (they install the Python packages in requirements.txt;
@@ -141,5 +176,8 @@ Outside CI:
   the crossings' tables) and their tests
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
+- layout/: the drawn blocks' Magic scripts (transconductor.tcl), finish_gds.py (the layers Magic leaves
+  out of IHP's GDS) and render.py (doc/*_layout.png)
 - doc/: design_review.rst (the review table), failures.md (design failures and attempts at missed
-  limits), crossings.md (the crossings run), channel.png and its generator plot_channel.py
+  limits), crossings.md (the crossings run), channel.png and its generator plot_channel.py,
+  transconductor_layout.png

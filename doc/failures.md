@@ -422,3 +422,24 @@ would match the diode's 217 e; it gives twice the power, as a device with only a
 (forward and reverse currents both noisy) does. The fix is in the CSA's reset path (Mf's source-drain
 voltage or I0's share), outside the unit; the shaper's share cannot bring the total under 400 e while
 the parallel noise is 394 e.
+
+## Layout
+
+**The drawn unit's rppd were no devices (LVS: rppd 0 in the layout, 8 in the schematic).** Cause:
+Magic writes a resistor's body on PolyRes (128/0) and only its heads on GatPoly; EXTBlock drawn over
+GatPoly alone covered the heads, and Magic read the bodies back as shorted 0.43 um pieces. Fix:
+layout/finish_gds.py draws EXTBlock over GatPoly and PolyRes where SalBlock lies, in each resistor's
+own cell.
+
+**Minimum areas (M1.d, M2.d, M3.d).** Cause: a 0.3 um finger leaves 0.063 um^2 of contact Metal1; the
+rppd generator puts Metal2 pads on every head, and a net with one pin had a 0.3 um track. Fix: a Metal1
+patch below narrow fingers' contacts, rppd drawn with vias 0 (our own via on the two end heads only),
+tracks at least 0.6 um long.
+
+**The wiring slowed the drain loops (unit_alone, extracted).** First cut: phase_1m_deg 21.4 at ss_cold
+against 5.4 on the schematic (tt 5.6 against 2.9). Cause, by removing the extracted capacitors a few
+nets at a time: up and un. Lowest tracks for the fast nodes made it worse (25.9): up and un then ran
+side by side (12 fF between them). Fix: no p net's track or spine beside its n twin's, and the shifts
+xup and xun moved beside the error amplifiers and their sources: 14.3 at ss_cold, 4.9 at tt. What is
+left is mostly up and un to vss inside the 8-finger shifts; a wider track pitch (0.8 um) gained
+nothing (14.6) and cost 18 um of height.
