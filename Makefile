@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -33,6 +33,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	test -s $(BUILD)/layout/$*/$*.gds || { tail -30 $(BUILD)/layout/$*/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/finish_gds.py $(BUILD)/layout/$*/$*.gds $@
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script on each drawn block
+rule-check: setup layout
+	$(PYTHON) -m lugsail.rules $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 # The whole channel at the typical corner, with the search acting through d_cosim
 channel: setup rtl
@@ -87,7 +91,7 @@ pending:
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test rule-check signoff pending
 
 clean:
 	rm -rf $(BUILD)
