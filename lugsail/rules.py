@@ -1,14 +1,9 @@
-"""LU.b and the wide-metal spacing rules of IHP SG13G2, measured on the flattened top cell of a layout.
+"""LU.b and wide-metal spacing on a layout's flattened top cell: python3 -m lugsail.rules FILE.gds ...
 
-    python3 -m lugsail.rules FILE.gds [...]
-
-One figure line a rule and layout; exit status 1 on a violation, 2 on a layout that can't be checked
-(missing or unreadable file, no single top cell, an empty top cell, no Activ or Metal1 shapes, no N+
-Activ outside NWell). The rules follow the kit's KLayout DRC deck: LU.b (Latch-up, 7.2), M1.e and M1.f
-(Metal1, 5.16), Mn.e and Mn.f (Metal(n), 5.17) and TM2.bR (TopMetal2, 5.25).
-
-LU.b is stricter here than in the kit's deck, which flags an N+ shape only when no part of it touches
-the tie grown 20 um in octagon steps: here every point of N+ must lie within 20 um (Euclidean) of a tie.
+Exit status 1 on a violation, 2 on a layout that can't be checked. The rules follow the kit's KLayout DRC
+deck (Latch-up 7.2, Metal1 5.16, Metal(n) 5.17, TopMetal2 5.25), but LU.b is stricter: every point of N+
+must lie within 20 um (Euclidean) of a tie, where the deck passes an N+ shape that touches at all the tie
+grown in octagon steps.
 """
 
 import math

@@ -1,9 +1,6 @@
-"""Writes the rule check's test layouts: tests/cases/rules/*.txt, GDS2 text that KLayout reads.
+"""Writes the rule check's test layouts, tests/cases/rules/*.txt (GDS2 text): python3 tests/cases/rule_layouts.py
 
-    python3 tests/cases/rule_layouts.py
-
-Coordinates are integers in nm (database unit 1 nm). The layer numbers are typed here from the kit's
-layer table, apart from lugsail/rules.py, so that a wrong number in either shows.
+Integers in nm. The layer numbers are typed here apart from lugsail/rules.py, so that a wrong one shows.
 """
 
 import sys

@@ -113,8 +113,9 @@ installed):
 
     make channel    # the main job: the whole channel at typical, with the search acting in the run;
                     # prints the calibrated code, peaking time per charge, INL, gain and power
-    make check      # the tests: pytest, the search's Icarus bench, then `signoff run` whole on each
-                    # configuration in signoff/, then the pending list
+    make check      # the tests: pytest, the search's Icarus bench, the rule check on the drawn
+                    # blocks, then `signoff run` whole on each configuration in signoff/, then the
+                    # pending list
 
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
@@ -130,6 +131,7 @@ Outside CI:
     make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
     make plots           # the channel at the four corners side by side, then doc/channel.png
     make pending         # the pending list
+    make rule-check      # LU.b and the wide-metal spacing rules on build/layout/*.gds (lugsail/rules.py)
 
 ## Layout of the project
 
@@ -138,7 +140,8 @@ Outside CI:
 - benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
   finds the channel's operating point in steps and then runs benches/channel.sp
 - lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
-  the crossings' tables) and their tests
+  the crossings' tables, the rule check on GDS) and their tests
+- tests/cases/: the tests' small inputs; rule_layouts.py writes the rule check's layouts in rules/
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
 - doc/: design_review.rst (the review table), failures.md (design failures and attempts at missed
