@@ -34,7 +34,7 @@ LAYERS = {
 REQUIRED = ["Activ", "Metal1"]
 
 LU_B_UM = 20.0
-DISK_POINTS = 512
+CIRCLE_POINTS = 2048
 
 
 @dataclass
@@ -114,18 +114,15 @@ def read_layers(layout, top):
     return regions
 
 
-def disk(radius):
-    """A polygon inside the circle of this radius (database units), its corners on the circle."""
-    points = [db.Point(round(radius * math.cos(2 * math.pi * k / DISK_POINTS)),
-                       round(radius * math.sin(2 * math.pi * k / DISK_POINTS))) for k in range(DISK_POINTS)]
-    return db.Polygon(points)
-
-
 def reach(ties, radius):
-    """Every point within radius (database units) of a tie."""
+    """Every point within radius (database units) of a tie: each convex piece grown, its corners rounded."""
     if radius <= 0:
         return ties.dup()
-    return ties.minkowski_sum(disk(radius)).merged()
+    grown = db.Region()
+    for piece in ties.decompose_convex_to_region().each():
+        # mode 5 keeps the corners sharp; the arc's centre then falls on the tie's own corner
+        grown.insert(piece.sized(radius, radius, 5).round_corners(0, radius, CIRCLE_POINTS))
+    return grown.merged()
 
 
 def latchup(layout_name, regions, dbu):
