@@ -21,6 +21,8 @@ LATCHUP = {
     "lu_miss": (20.1, 4),
     "lu_diagonal_meet": (19.9, 0),
     "lu_diagonal_miss": (20.1, 2),
+    "lu_l_tie_meet": (19.9, 0),
+    "lu_l_tie_miss": (20.1, 2),
     "lu_long": (31.0, 2),
     "lu_two_sides_a": (15.0, 0),
     "lu_two_sides_b": (15.0, 0),

@@ -132,6 +132,11 @@ def latchup_cases():
         one = tie(0, 0) + [box("Activ", 2 + dx - 0.5, 2 + dy - 0.5, 2 + dx, 2 + dy)]
         flipped = moved(one, 100, 0, (-1, 0, 0, -1))
         cases[name] = {"TOP": metal() + one + flipped}
+    # an L-shaped tie (arms 10 um): N+ up-right of the end of its upright arm, (1, 10), as above
+    for name, dx, dy in (("lu_l_tie_meet", 11.94, 15.92), ("lu_l_tie_miss", 12.06, 16.08)):
+        one = [box("Activ", 0, 0, 1, 10), box("pSD", 0, 0, 1, 10), box("Activ", 0, 0, 10, 1),
+               box("pSD", 0, 0, 10, 1), box("Activ", 1 + dx - 0.5, 10 + dy - 0.5, 1 + dx, 10 + dy)]
+        cases[name] = {"TOP": metal() + one + moved(one, 100, 0, (-1, 0, 0, -1))}
     # a 30 um N+ line starting 1 um from the tie: its far half is 31 um away
     line = tie(0, 0) + [box("Activ", 3, 0.5, 33, 1.5)]
     cases["lu_long"] = {"TOP": metal() + line + moved(line, 100, 0, (-1, 0, 0, 1))}
