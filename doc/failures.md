@@ -422,3 +422,12 @@ would match the diode's 217 e; it gives twice the power, as a device with only a
 (forward and reverse currents both noisy) does. The fix is in the CSA's reset path (Mf's source-drain
 voltage or I0's share), outside the unit; the shaper's share cannot bring the total under 400 e while
 the parallel noise is 394 e.
+
+## Rule check
+
+**The LU.b search took two minutes a block.** Cause: the ties grown by a Minkowski sum with a 512-point
+circle, about twenty times in the search for the worst distance; on the transconductor's 11 tie polygons
+one growth took 6 s. Fix: each convex piece of the ties grown with sharp corners, then its corners
+rounded at the same radius: the same region to 0.02 nm, 1.3 s for both blocks. A non-convex tie grown
+whole covers too much (a short edge next to a rounded corner clips its arc); the L-shaped tie cases
+hold that.
