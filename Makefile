@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout layout-png channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -39,6 +39,10 @@ layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script on each drawn block
+rule-check: setup layout
+	$(KLAYOUT_PYTHON) -m lugsail.rules $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 # The whole channel at the typical corner, with the search acting through d_cosim
 channel: setup rtl
@@ -93,7 +97,7 @@ pending:
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test rule-check signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -455,3 +455,12 @@ side by side (12 fF between them). Fix: no p net's track or spine beside its n t
 xup and xun moved beside the error amplifiers and their sources: 14.3 at ss_cold, 4.9 at tt. What is
 left is mostly up and un to vss inside the 8-finger shifts; a wider track pitch (0.8 um) gained
 nothing (14.6) and cost 18 um of height.
+
+## Rule check
+
+**The LU.b search took two minutes a block.** Cause: the ties grown by a Minkowski sum with a 512-point
+circle, about twenty times in the search for the worst distance; on the transconductor's 11 tie polygons
+one growth took 6 s. Fix: each convex piece of the ties grown with sharp corners, then its corners
+rounded at the same radius: the same region to 0.02 nm, 1.3 s for both blocks. A non-convex tie grown
+whole covers too much (a short edge next to a rounded corner clips its arc); the L-shaped tie cases
+hold that.
