@@ -102,27 +102,32 @@ def csa_alone(corner):
 
 def converging_front_end(corner, code, label="enc"):
     """The front end with guesses from which ngspice finds a DC operating point (not a transient one,
-    which would leave the servo unsettled): the first of GUESSES that converges, or else, in two
-    steps, the CSA alone with its loop pinned by sources in the front end while the rest finds its
-    state, then every node of that as the guess with the pins taken out. Returns the circuit and the
-    node voltages of its operating point."""
+    which would leave the servo unsettled). First, in two steps, the CSA alone with its loop pinned by
+    sources in the front end while the rest finds its state, then every node of that as the guess with
+    the pins taken out; where that fails, the first of GUESSES that converges. Returns the circuit and
+    the node voltages of its operating point."""
+    try:
+        csa = csa_alone(corner)
+    except ngspice.SimulationError:
+        csa = None
+    if csa is not None:
+        bare = re.sub(r"(?m)^\.nodeset.*$", "", front_end(corner, code, GUESSES[0]))
+        pins = [f"vpin_{node} {node} 0 {csa[node]:.6g}" for node in ("in", "csa_out", "vg")]
+        pinned = op_nodes(corner, "\n".join([bare, *pins, nodeset(csa, "the CSA alone")]),
+                          f"{label}_op_pinned", dc_only=False)
+        circuit = "\n".join([bare, nodeset({**pinned, **csa},
+                                            "the front end with its CSA pinned, and the CSA alone")])
+        nodes = op_nodes(corner, circuit, f"{label}_op")
+        if nodes is not None:
+            print(f"{label}_from_csa_alone = 1")
+            return circuit, nodes
     for guess in GUESSES:
         circuit = front_end(corner, code, guess)
         nodes = op_nodes(corner, circuit, f"{label}_op")
         if nodes is not None:
             print(f"{label}_vg_guess_v = {guess[2]:g}")
             return circuit, nodes
-    csa = csa_alone(corner)
-    bare = re.sub(r"(?m)^\.nodeset.*$", "", front_end(corner, code, GUESSES[0]))
-    pins = [f"vpin_{node} {node} 0 {csa[node]:.6g}" for node in ("in", "csa_out", "vg")]
-    pinned = op_nodes(corner, "\n".join([bare, *pins, nodeset(csa, "the CSA alone")]), f"{label}_op_pinned",
-                      dc_only=False)
-    circuit = "\n".join([bare, nodeset({**pinned, **csa}, "the front end with its CSA pinned, and the CSA alone")])
-    nodes = op_nodes(corner, circuit, f"{label}_op")
-    if nodes is None:
-        raise ngspice.SimulationError("no DC operating point of the front end from any guess, nor from the CSA alone")
-    print(f"{label}_from_csa_alone = 1")
-    return circuit, nodes
+    raise ngspice.SimulationError("no DC operating point of the front end from the CSA alone, nor from any guess")
 
 
 def main():
