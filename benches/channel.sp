@@ -52,7 +52,7 @@ vclk clk_free 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 bclk clk_gated 0 v = v(done) < {0.5*vdd} ? v(clk_free) : 0
 rclk clk_gated clk 1k
 
-.options reltol=1e-4
+.options reltol=1e-4 rshunt=1e12
 * (method=gear is kept out: with it the XSPICE bridges and d_cosim never advance past time zero)
 * Operating-point guesses near the working state (the CSA's loop and the common-mode loops)
 .nodeset v(in)=0.27 v(xchannel.csa_out)=0.58 v(xchannel.vg)=0.22 v(xchannel.pzp)=0.38 v(xchannel.pzn)=0.38

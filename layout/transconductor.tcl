@@ -308,13 +308,13 @@ row nmos {
 # pb mirror family
 row pmos {
     group vdd {
-        mos xtap pmos 2 2 8 {ep pb vdd}
+        mos xtap pmos 2 2 16 {ep pb vdd}
         mos xtah pmos 2 2 4 {hp pb vdd}
         mos xtar pmos 2 2 4 {hr pb vdd}
         mos xmpb pmos 2 2 4 {pb pb vdd}
         mos xtac pmos 2 2 4 {ec pb vdd}
         mos xtbh pmos 2 2 4 {hn pb vdd}
-        mos xtan pmos 2 2 8 {en pb vdd}
+        mos xtan pmos 2 2 16 {en pb vdd}
     }
 }
 

@@ -23,12 +23,12 @@ xsup up cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xsun un cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Error amplifiers: force u onto the input, so t = in - Vsg
-xtap ep pb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=21.8u pd=17.5u           ; 2 uA tail
-xap ap inp ep ep sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u             ; 1 uA, weak inversion, 16 um^2 for 1/f
+xtap ep pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=40.8u pd=35u          ; 4 uA tail: the drain loop fast enough for the drawn u and g nodes' wiring
+xap ap inp ep ep sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u             ; 2 uA, weak inversion, 16 um^2 for 1/f
 xbp gp up ep ep sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xmap ap ap vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; mirror, 8 um^2, gm under the pair's
 xmgp gp ap vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtan en pb vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=21.8u pd=17.5u
+xtan en pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=40.8u pd=35u
 xan an inn en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xbn gn un en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xczp gp zp cap_cmim w=8u l=8u                                                                ; 96 fF and 77k: dominant pole with a zero, no more than 1.2x closed-loop peaking
