@@ -464,3 +464,35 @@ one growth took 6 s. Fix: each convex piece of the ties grown with sharp corners
 rounded at the same radius: the same region to 0.02 nm, 1.3 s for both blocks. A non-convex tie grown
 whole covers too much (a short edge next to a rounded corner clips its arc); the L-shaped tie cases
 hold that.
+
+## The drawn blocks in the channel
+
+**Splitting the triode pair for a common centroid lowered its Gm.** Two 0.3/9 halves in series gave
+2.545 uS against 2.640 for one 0.3/18 (unit_alone tt, schematic): the shorter halves carry a higher
+threshold. Fix: halves of 0.3/8.65 (2.640 uS). The subthreshold pair's halves are 1/1 for one 1/2.
+
+**The extracted front end and replica found no DC operating point.** Cause: Magic gives every rppd
+stripe's body its own net, joined to the rest only through capacitance (226 such nets in one unit and
+one cmfb); the extracted netlist holds them with 1e15 ohm, and gmin and source stepping failed in the
+front end from every guess (2 to 4 minutes each) and ran past 20 minutes in the replica. Tried: more
+gmin and source steps, gmin 1e-10, KLU, every node guessed from a transient operating point, 1 Gohm on
+each floating net; none converged in the whole front end. The front end's CSA-alone path (the CSA's loop
+pinned, then released with every node guessed) converges in 82 s at tt, and rshunt=1e12 lets the
+replica's gmin stepping finish in 28 s. Fix: the CSA-alone path first, the guesses after it; rshunt in
+the replica's and the channel's decks as in the front end's.
+
+**HD3 of the extracted unit at ss_cold: -39.56 dBc against -43 (gm_hd3 ss_cold, extracted first cut with
+2 uA error-amplifier tails).** The schematic read -44.99 with no wiring. Removing extracted capacitors from that run's
+netlist (the same deck, vtune 0.7773 V) gave: every capacitor -44.99; those on gp and gn -41.96; on up
+and un -42.79; on all four -44.48; only gp's and gn's couplings to up, un, cu, ep and en -41.12; only
+up-vss and un-vss (the source-tied NWells of the 8-finger shifts) -41.15; gp-vss and gn-vss -39.72.
+The drain loop (gp, the feed, tp, the shift, up, the error amplifier) is what the wiring slows; the
+subthreshold pair is not in it (its width at 0.8 and 1.25 times moved nothing at ss_cold, -39.56).
+- Attempt 1, the compensation capacitor less the wiring's share (8 um to 6.4 and 5.6 um a side):
+  -40.42 and -40.83. The loop's second pole at up limits it.
+- Attempt 2, twice the shifts' current (xsup, xsun, xsur 4 um): -39.58. The up node's own pole is not
+  the limit.
+- Attempt 3, twice the error amplifiers' tail current (4 uA): -41.40; with 6.4 um compensation -42.02,
+  with three times the current -42.79, and with gp's and gn's couplings and the u nodes' well
+  capacitance removed as a rerouted layout would -46.33. Kept: 4 uA tails, and the layout's second
+  pass (gp, gn, up and un kept off other signal tracks, smaller shift wells).
