@@ -14,8 +14,19 @@ set rowgap 1.0
 # p and n twins
 set twins {inp inn outp outn tp tn tpm tnm up un gp gn ap an ep en hp hn lp ln s1 s2 s1m s2m
     m1 m2 zp zn sop son}
+# The drain loops' nets: free track and spine slots each side
+set loopnets {gp gn up un}
+set trackmargin 1
+set spinemargin 2
 set pins {}
 set ytop 0.0
+# single-device wells on their source: no more well than the generator draws
+set smallwells {up un ur}
+# devices on the loop nets: finger metal cut short, gate led out wide
+set loopdevices {xup xun xur xbp_1 xbp_2 xbn_1 xbn_2 xfp xfn xmgp xmgn xsup xsun xsur}
+set viacover 25
+set diffcover 50
+set loopgatelead 1.0
 array set spinex {}
 array set tracks {}
 array set cells {}
@@ -70,19 +81,28 @@ proc place {name generator params x y} {
 proc mos {name type fw l nf nets} {
     lassign $nets drain gate source
     set params [list w $fw l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
+    set rise 0.45
+    set lead 0.55
+    if {[lsearch -exact $::loopdevices $name] >= 0} {
+        # Metal2 only at the top of each finger, where it rises
+        lappend params viasrc -$::viacover viadrn -$::viacover diffcov $::diffcover
+        set rise 0.6
+        set lead $::loopgatelead
+    }
     lassign [place $name sg13_lv_$type $params $::cursor $::ydevice] x0 y0 x1 y1
+    set ::lastbox [list $x0 $y0 $x1 $y1]
     set cx [expr {($x0 + $x1) / 2.0}]
     # generator's contact pitch
     set pitch [expr {$l + 0.38}]
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
-        pin [expr {$i % 2 ? $source : $drain}] $x [expr {$y1 - 0.45}] 0.2
+        pin [expr {$i % 2 ? $source : $drain}] $x [expr {$y1 - $rise}] 0.2
         if {$fw < 0.4} {
             # narrow finger: Metal1 area
             rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.74}] [expr {$x + 0.15}] [expr {$y1 - 0.415}]
         }
     }
-    set xg [expr {$x + 0.55}]
+    set xg [expr {$x + $lead}]
     rect m1 [expr {$x - $pitch / 2.0}] [expr {$y1 - 0.23}] [expr {$xg + 0.15}] [expr {$y1 - 0.07}]
     via 1 $xg [expr {$y1 - 0.15}]
     pin $gate $xg [expr {$y1 - 0.3}]
@@ -169,8 +189,15 @@ proc group {bulk body} {
     set ::cursor [expr {$start + 1.2}]
     uplevel 1 $body
     set end [expr {$::cursor - $::devicegap + 0.96}]
-    tie ns $bulk [expr {$start + 0.45}] [expr {$end - 0.45}] $::ytie
-    rect nwell $start [expr {$::ytie - 0.4}] $end $::rowtop
+    if {[lsearch -exact $::smallwells $bulk] >= 0} {
+        # the generator's own well, a tab for one tie
+        lassign $::lastbox x0 y0
+        tie ns $bulk [expr {$x0 - 0.45}] [expr {$x0 - 0.15}] $::ytie
+        rect nwell [expr {$x0 - 0.76}] [expr {$::ytie - 0.31}] [expr {$x0 + 0.62}] [expr {$y0 + 0.62}]
+    } else {
+        tie ns $bulk [expr {$start + 0.45}] [expr {$end - 0.45}] $::ytie
+        rect nwell $start [expr {$::ytie - 0.4}] $end $::rowtop
+    }
     set ::cursor [expr {$end + $::wellgap}]
 }
 
@@ -184,9 +211,22 @@ proc channel {} {
             if {[side $n] == $side && [lsearch -exact $nets $n] < 0} { lappend nets $n }
         }
     }
+    # free slots each side of a loop net
+    set slots {}
+    foreach net $nets {
+        if {[lsearch -exact $::loopnets $net] >= 0} {
+            set free 0
+            for {set i [expr {[llength $slots] - 1}]} {$i >= 0 && [lindex $slots $i] eq "-"} {incr i -1} { incr free }
+            for {} {$free < $::trackmargin} {incr free} { lappend slots - }
+            lappend slots $net
+            for {set i 0} {$i < $::trackmargin} {incr i} { lappend slots - }
+        } else {
+            lappend slots $net
+        }
+    }
     set y0 [expr {$::rowtop + 0.75}]
     foreach net $nets {
-        set ty($net) [expr {$y0 + [lsearch -exact $nets $net] * $::trackpitch}]
+        set ty($net) [expr {$y0 + [lsearch -exact $slots $net] * $::trackpitch}]
         set xlo($net) 1e9
         set xhi($net) -1e9
     }
@@ -203,28 +243,41 @@ proc channel {} {
         rect m3 [expr {$xlo($net) - 0.15}] [expr {$ty($net) - 0.15}] [expr {$xhi($net) + 0.15}] [expr {$ty($net) + 0.15}]
         lappend ::tracks($net) [list $ty($net) $xlo($net) $xhi($net)]
     }
-    set ::ytop [expr {$y0 + ([llength $nets] - 1) * $::trackpitch + 0.15}]
+    set ::ytop [expr {$y0 + ([llength $slots] - 1) * $::trackpitch + 0.15}]
 }
 
-# Spines: nearest free slot, three from the twin
+# Spines: nearest free slot, three from the twin; loop nets first, free slots each side
 proc spines {xlo xhi} {
     set taken {}
+    set kept {}
     array set slot {}
+    set first {}
+    set rest {}
     foreach net [lsort [array names ::tracks]] {
+        if {[lsearch -exact $::loopnets $net] >= 0} { lappend first $net } else { lappend rest $net }
+    }
+    foreach net [concat $first $rest] {
         set list $::tracks($net)
         if {[llength $list] < 2} { continue }
         set sum 0.0
         foreach t $list { set sum [expr {$sum + ([lindex $t 1] + [lindex $t 2]) / 2.0}] }
         set want [expr {$sum / [llength $list]}]
+        set loop [expr {[lsearch -exact $::loopnets $net] >= 0}]
         set best ""
         for {set x $xlo} {$x <= $xhi} {set x [expr {$x + $::spinepitch}]} {
             set key [um $x]
-            if {[lsearch -exact $taken $key] >= 0} { continue }
+            if {[lsearch -exact $taken $key] >= 0 || [lsearch -exact $kept $key] >= 0} { continue }
             set other [twin $net]
             if {[info exists slot($other)] && abs($x - $slot($other)) < 2.5 * $::spinepitch} { continue }
+            if {$loop && [near $x $taken]} { continue }
             if {$best eq "" || abs($x - $want) < abs($best - $want)} { set best $x }
         }
         lappend taken [um $best]
+        if {$loop} {
+            for {set k 1} {$k <= $::spinemargin} {incr k} {
+                lappend kept [um [expr {$best - $k * $::spinepitch}]] [um [expr {$best + $k * $::spinepitch}]]
+            }
+        }
         set slot($net) $best
         set ylo 1e9
         set yhi -1e9
@@ -238,6 +291,16 @@ proc spines {xlo xhi} {
         rect m4 [expr {$best - 0.15}] [expr {$ylo - 0.15}] [expr {$best + 0.15}] [expr {$yhi + 0.15}]
         set ::spinex($net) [list $best $yhi]
     }
+}
+
+# A spine within the loop nets' margin of x
+proc near {x taken} {
+    for {set k 1} {$k <= $::spinemargin} {incr k} {
+        foreach sign {-1 1} {
+            if {[lsearch -exact $taken [um [expr {$x + $sign * $k * $::spinepitch}]]] >= 0} { return 1 }
+        }
+    }
+    return 0
 }
 
 # Port on spine or track
@@ -318,24 +381,24 @@ row pmos {
     }
 }
 
-# Shifts; xap with xan, xhp with xhn ABBA
+# Shifts; xap with xan, xhp with xhn ABBA; pair pieces with the tail outside
 row pmos {
     group up { mos xup pmos 6 0.25 8 {vss tp up} }
     group un { mos xun pmos 6 0.25 8 {vss tn un} }
-    group ep { mos xda1 pmos 4 1 1 {ep ep ep}; mos xap_1 pmos 4 1 2 {ap inp ep} }
-    group en { mos xan_1 pmos 4 1 2 {an inn en}; mos xan_2 pmos 4 1 2 {an inn en} }
-    group ep { mos xap_2 pmos 4 1 2 {ap inp ep}; mos xda2 pmos 4 1 1 {ep ep ep} }
+    group ep { mos xda1 pmos 4 1 1 {ep ep ep}; mos xap_1 pmos 4 1 2 {ep inp ap} }
+    group en { mos xan_1 pmos 4 1 2 {en inn an}; mos xan_2 pmos 4 1 2 {en inn an} }
+    group ep { mos xap_2 pmos 4 1 2 {ep inp ap}; mos xda2 pmos 4 1 1 {ep ep ep} }
     group hp { mos xdh1 pmos 4 1 1 {hp hp hp}; mos xhp_1 pmos 4 1 2 {vss inp hp} }
     group hn { mos xhn_1 pmos 4 1 2 {vss inn hn}; mos xhn_2 pmos 4 1 2 {vss inn hn} }
     group hp { mos xhp_2 pmos 4 1 2 {vss inp hp}; mos xdh2 pmos 4 1 1 {hp hp hp} }
     group ur { mos xur pmos 6 0.25 8 {vss vdref ur} }
 }
 
-# xbp with xbn ABBA, subthreshold halves ABBA, chain centre
+# xbp with xbn ABBA, tail outside; subthreshold halves ABBA, chain centre
 row pmos {
-    group ep { mos xdb1 pmos 4 1 1 {ep ep ep}; mos xbp_1 pmos 4 1 2 {gp up ep} }
-    group en { mos xbn_1 pmos 4 1 2 {gn un en}; mos xbn_2 pmos 4 1 2 {gn un en} }
-    group ep { mos xbp_2 pmos 4 1 2 {gp up ep}; mos xdb2 pmos 4 1 1 {ep ep ep} }
+    group ep { mos xdb1 pmos 4 1 1 {ep ep ep}; mos xbp_1 pmos 4 1 2 {ep up gp} }
+    group en { mos xbn_1 pmos 4 1 2 {en un gn}; mos xbn_2 pmos 4 1 2 {en un gn} }
+    group ep { mos xbp_2 pmos 4 1 2 {ep up gp}; mos xdb2 pmos 4 1 1 {ep ep ep} }
     group s1 { mos xds1 pmos 1 1 1 {s1 s1 s1}; mos xs1a pmos 1 1 1 {outp ln s1m} }
     group s2 { mos xs2a pmos 1 1 1 {outn lp s2m}; mos xs2b pmos 1 1 1 {s2m lp s2} }
     group s1 { mos xs1b pmos 1 1 1 {s1m ln s1}; mos xds2 pmos 1 1 1 {s1 s1 s1} }

@@ -111,32 +111,46 @@ The unit transconductor is drawn: layout/transconductor.tcl has Magic place the 
 generators (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim) in rows and wire them. Each terminal rises on
 Metal2 into the channel above its row, each net has one Metal3 track in a channel, and one Metal4 spine
 a net joins its tracks from row to row; the two halves' nets keep apart (no p net's track or spine
-beside its n twin's). layout/finish_gds.py adds the EXTBlock that Magic leaves out over the rppd
+beside its n twin's). The drain loops' nets (gp, gn, up, un) have a free track slot on each side in
+every channel and two free spine slots on each side, and their devices' finger metal is cut short. layout/finish_gds.py adds the EXTBlock that Magic leaves out over the rppd
 bodies. `make build/layout/transconductor.gds` builds it (`make layout` also builds the cmfb);
 `make doc/transconductor_layout.png` draws the picture below (`make layout-png` draws every block).
 
 - Matching: the triode pair's series halves in one row ABBA (xtp1 xtn1 xtn2 xtp2) between dummies; the
   subthreshold pair's halves the same (xs1a xs2a xs2b xs1b); xap with xan, xbp with xbn and xhp with
   xhn each as two ng=2 pieces ABBA between dummies, each piece in a well on its own source, the well's
-  edge as far from the first device's diffusion as from the last one's. The pb mirror family (tails,
+  edge as far from the first device's diffusion as from the last one's. In the error amplifiers' pieces
+  the tail is on the outer strips and the drain on the middle one, so the gate's riser runs beside the
+  tail, not the drain.
+- Loop devices (the shifts xup, xun, xur and their sources, the error amplifiers' xbp and xbn, the feeds,
+  xmgp, xmgn): contacts over half of each finger and Metal2 over its top quarter only. The shifts' wells
+  are the generator's own (NWell 0.31 um round the P+ diffusion) with a tab for one tie: 41.6 um^2 each
+  against 66.5 before. The pb mirror family (tails,
   xmpb) in one row; mirrors side by side.
 - rppd: straight 0.5 um stripes in series joined by Metal1, each resistor in its own substrate guard
   ring: 486 um as 6 x 81, 1750 um as 20 x 87.5, 150 um as 2 x 75; the extracted series lengths equal
   the schematic's.
 - Ties: a substrate tie strip under every NMOS row and a well tie strip in every well; every part of an
   N+ area outside a well lies within 5 um of a substrate tie (LU.b asks 20).
-- Size 104.6 x 194.2 um; `signoff run signoff/transconductor.toml`: SIGNOFF PASS (the kit's DRC clean,
-  LVS match), transconductor.area_um2 = 20303, transconductor.wiring_fF = 1401 (871 of it on vss; the
-  loop nodes gp 42, gn 45, up 31, un 31, tp 26, tn 18 fF).
+- Size 104.9 x 209.8 um; `signoff run signoff/transconductor.toml`: SIGNOFF PASS (the kit's DRC clean,
+  LVS match), transconductor.area_um2 = 22010, transconductor.wiring_fF = 1376 (875 of it on vss; the
+  loop nodes gp 24.5, gn 25.9, up 21.4, un 22.3, tp 23.1, tn 16.8 fF; extracted, `signoff extract
+  signoff/transconductor.toml transconductor`).
+- Loop nodes' couplings to other signal nets, extracted (fF): gp 16.5 in all (ep 2.7, up 1.7, cu 1.6,
+  zp 1.5), gn 16.9 (en 3.7, ln 2.5, zn 1.8, un 1.1), up 9.3 (ep 3.8, tp 2.3, gp 1.7), un 10.4 (en 4.7,
+  tn 2.3, gn 1.1); to vss: gp 7.8, gn 8.8, up 11.4, un 11.5. Most of what is left lies inside the
+  devices (gate poly beside its own strips, the gate riser beside the tail's).
+- HD3 of one unit, extracted (`signoff sim signoff/lugsail.toml gm_hd3 --corner C`): -41.42 dBc at
+  ss_cold (limit -43, missed; schematic -44.31), -48.47 dBc at tt (schematic -54.89).
 
 | unit_alone (`signoff sim signoff/transconductor.toml unit_alone --corner C`) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
 | gu_us, extracted (schematic) | 2.6385 (2.6385) | 1.7519 (1.7519) | 3.4719 (3.4720) | 2.3580 (2.3580) |
-| phase_1m_deg, extracted (schematic) | 4.92 (2.89) | 7.26 (4.02) | 3.31 (2.17) | 14.33 (5.40) |
+| phase_1m_deg, extracted (schematic) | 4.52 (2.89) | 6.74 (4.02) | 3.07 (2.17) | 13.00 (5.40) |
 | idd_ua, extracted (schematic) | 13.561 (13.563) | 13.069 (13.071) | 15.538 (15.541) | 10.929 (10.931) |
 
 The wiring adds phase lead at 1 MHz, most at ss_cold: the u nodes' capacitance (up and un, chiefly to
-vss inside the 8-finger shifts) slows the drain loops.
+vss inside the 8-finger shifts, where drains on vss alternate with sources on u) slows the drain loops.
 
 ![The unit transconductor's layout](doc/transconductor_layout.png)
 

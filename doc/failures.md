@@ -456,6 +456,25 @@ xup and xun moved beside the error amplifiers and their sources: 14.3 at ss_cold
 left is mostly up and un to vss inside the 8-finger shifts; a wider track pitch (0.8 um) gained
 nothing (14.6) and cost 18 um of height.
 
+**The loop nodes' couplings cost HD3 at ss_cold (gm_hd3, extracted: -39.56 dBc against -43; -44.99
+with no parasitics).** Cause, by removing extracted capacitors from the netlist: gp and gn coupled to
+up, cu, ep and en and to ln (34.5 and 37.3 fF to signal nets, their spines beside cu, ln and m1, their
+tracks beside ep, en and up), and up, un to vss (16.5 fF each). Attempt 1: a vss track and spine on
+each side of gp and gn, free slots beside up and un, the shifts' wells cut to the generator's own:
+gp's signal couplings fell to 10.6 fF but gp to vss rose from 7 to 54 fF, onto the compensation node:
+-39.57 (ss_cold), -45.62 (tt). Attempt 2: free slots for all four, no shields: -40.43. Attempt 3: in
+the error amplifiers' pieces the tail on the outer strips and the drain in the middle (gp to up 3.5
+to 1.8 fF, gn to un 4.8 to 1.2; the gate's riser had run 0.3 um from a drain riser): -41.08; with the
+loop devices' contacts over half of each finger: -41.28; two free slots on each side of the tracks
+as well: -41.25 (scratch runs, ss_cold, extracted). Kept: one free track slot and two free spine
+slots on each side of gp, gn, up, un; their devices' Metal2 over the top quarter of each finger,
+contacts over half, gate led out 1 um from the last strip; tail outside: -41.42 at ss_cold, -48.47 at
+tt (gm_hd3, extracted); unit_alone phase_1m_deg 13.00 at ss_cold against 14.33. The shifts' wells
+went from 66.5 to 41.6 um^2 each, but Magic's rules for this kit give no well-to-substrate capacitance,
+so that moved nothing in the extraction: up to vss (11.4 fF now) is the shift's own finger metal
+(drains on vss beside sources on up) and up's wiring over the substrate. Not met: what is left lies
+in the devices (gate poly beside its own strips) and in up's and un's capacitance to vss.
+
 ## Rule check
 
 **The LU.b search took two minutes a block.** Cause: the ties grown by a Minkowski sum with a 512-point
