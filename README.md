@@ -141,7 +141,7 @@ bodies. `make build/layout/transconductor.gds` builds it (`make layout` also bui
   tn 2.3, gn 1.1); to vss: gp 7.8, gn 8.8, up 11.4, un 11.5. Most of what is left lies inside the
   devices (gate poly beside its own strips, the gate riser beside the tail's).
 - HD3 of one unit, extracted (`signoff sim signoff/lugsail.toml gm_hd3 --corner C`): -41.42 dBc at
-  ss_cold (limit -43, missed; schematic -44.31), -48.47 dBc at tt (schematic -54.89).
+  ss_cold (limit -43, missed; schematic -44.31), -48.47 dBc at tt (schematic -54.89); before this layout -39.56 and -47.78.
 
 | unit_alone (`signoff sim signoff/transconductor.toml unit_alone --corner C`) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|

@@ -469,7 +469,7 @@ loop devices' contacts over half of each finger: -41.28; two free slots on each 
 as well: -41.25 (scratch runs, ss_cold, extracted). Kept: one free track slot and two free spine
 slots on each side of gp, gn, up, un; their devices' Metal2 over the top quarter of each finger,
 contacts over half, gate led out 1 um from the last strip; tail outside: -41.42 at ss_cold, -48.47 at
-tt (gm_hd3, extracted); unit_alone phase_1m_deg 13.00 at ss_cold against 14.33. The shifts' wells
+tt against -47.78 before (gm_hd3, extracted); unit_alone phase_1m_deg 13.00 at ss_cold against 14.33. The shifts' wells
 went from 66.5 to 41.6 um^2 each, but Magic's rules for this kit give no well-to-substrate capacitance,
 so that moved nothing in the extraction: up to vss (11.4 fF now) is the shift's own finger metal
 (drains on vss beside sources on up) and up's wiring over the substrate. Not met: what is left lies
