@@ -128,7 +128,7 @@ def replica_nodes(corner):
         "rep_outp rep_outn vdref replica",
         "xcmp vdd 0 rep_outp rep_outn vcm2 sample strobe cmp_outp cmp_outn ib_cmp comparator",
         "vsub sub_en 0 {vdd}", "vrst rep_rst 0 {vdd}", "vint rep_int 0 0", "vchop rep_chop 0 0",
-        "vsmp sample 0 0", "vstb strobe 0 0", ".options reltol=1e-4 rshunt=1e12",
+        "vsmp sample 0 0", "vstb strobe 0 0", ".options reltol=1e-4 rshunt=1e12 klu",
         ".nodeset v(rep_outp)=0.30 v(rep_outn)=0.50"])
     nodes = enc.op_nodes(corner, deck, "channel_rep")
     if nodes is None:

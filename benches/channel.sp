@@ -52,8 +52,10 @@ vclk clk_free 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 bclk clk_gated 0 v = v(done) < {0.5*vdd} ? v(clk_free) : 0
 rclk clk_gated clk 1k
 
-.options reltol=1e-4 rshunt=1e12
-* (method=gear is kept out: with it the XSPICE bridges and d_cosim never advance past time zero)
+.options reltol=1e-4 rshunt=1e12 klu
+* (method=gear is kept out: with it the XSPICE bridges and d_cosim never advance past time zero;
+* KLU, because with the sparse solver the operating point of the extracted blocks ran past 15 minutes
+* (2.5 with KLU); rshunt, for the extracted resistor bodies' nets, which only capacitors join to the rest)
 * Operating-point guesses near the working state (the CSA's loop and the common-mode loops)
 .nodeset v(in)=0.27 v(xchannel.csa_out)=0.58 v(xchannel.vg)=0.22 v(xchannel.pzp)=0.38 v(xchannel.pzn)=0.38
 + v(outp)=0.40 v(outn)=0.40 v(xchannel.rep_outp)=0.30 v(xchannel.rep_outn)=0.50
