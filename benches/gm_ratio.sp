@@ -41,7 +41,7 @@ ckan cr_n 0 1e-18
 * The shaper and the replica share the bias block, so each is driven in its own analysis: driven
 * together, the shaper's 1 A into node 1 reached the replica through vcm2 and the bias mirrors, and
 * the replica's mismatch turned it into a differential current at f0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
 op
 

@@ -3,13 +3,15 @@ Design review
 
 This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
 architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
-transconductor's second cut (R12 to R20), and the second
-review's three cases (C1 to C3). Each row gives the failing case, its severity, what the design does about it, and
-the run or test that covers it. Runs are named by bench and corner (``signoff sim
-signoff/lugsail.toml BENCH --corner CORNER``; the channel's through benches/channel.py); every figure
-below is from the schematic. Nothing is drawn or extracted yet and the channel model is not built, so
-no figure here is extracted or from the model. "Open" means the row's figure is not met yet and
-stands in signoff/pending.
+transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), and the cases that
+the drawn and extracted blocks raised (L1 to L4). Each row gives the failing case, its severity, what the
+design does about it, and the run or test that covers it. Runs are named by bench and corner (``signoff
+sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through benches/channel.py). The figures in
+rows R1 to C3 are from the schematic runs of the second-cut channel, before the transconductor and the
+cmfb were drawn; rows L1 to L4 name their runs and say which figures are extracted. The README's results
+table has the current figures, extracted wherever a bench lists a drawn block. The channel model is not
+built, so no figure here is from the model. "Open" means the row's figure is not met yet and stands in
+signoff/pending.
 
 Severity: *serious* breaks a binding row at some corner; *moderate* eats a budget or hides a failure from
 a bench; *minor* makes a figure hard to read.
@@ -169,3 +171,41 @@ a bench; *minor* makes a figure hard to read.
      - moderate
      - Interface condition: 100 fF a side nominal, +-50 fF (README); the replica carries the nominal copy.
      - ``make channel-load`` (channel tt at 50 and 150 fF a side): at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both: +-0.6% of tp, unseen by calibration. Both ends miss at 40 fC as the nominal does (listed, channel-load)
+   * - L1
+     - The triode and subthreshold pairs are single-finger devices, which no common-centroid row can hold.
+       Split into two halves in series, 0.3/9 each, the unit's Gm fell 3.6% (2.545 against 2.640 uS), and
+       tune_range_high has 7% to spare at ss_hot.
+     - moderate
+     - Halves of 0.3/8.65 (the Gm of one 0.3/18) and 1/1 for the 1/2 subthreshold devices, drawn ABBA
+       between dummies.
+     - unit_alone tt (signoff/transconductor.toml): 2.629 uS extracted and on the schematic, row unit_gm;
+       gm_unit: tune_range_low and tune_range_high at every corner (extracted)
+   * - L2
+     - Magic gives each rppd stripe's body a net of its own that only capacitors join to the rest (226 in
+       one unit and one cmfb). On the extracted blocks the front end found no DC operating point from any
+       guess, the replica's gmin stepping ran past 20 minutes, and the whole channel's past 15 minutes, so
+       the channel gave no figure at all.
+     - serious
+     - The front end's CSA-alone path first (82 s at tt), rshunt=1e12 in the replica's and the channel's
+       decks (the replica in 28 s), and KLU in the channel's decks (its operating point in 2.5 minutes).
+       The enc bench keeps the sparse solver, because KLU breaks .noise.
+     - channel at tt, ss_hot, ff_cold and ss_cold (extracted): op_fe_from_csa_alone and the operating
+       point's figures printed at every corner; enc tt and ss_hot
+   * - L3
+     - The drawn drain loops (gp, gn, up, un: their couplings to other signal nets and the shifts' finger
+       metal) cost the unit 5.4 dB of HD3 at ss_cold: -39.56 dBc against -44.99 with no wiring, limit -43.
+     - serious
+     - The drain loop's nets kept off other signal tracks and their devices' finger metal cut short
+       (-41.42), and the error amplifiers' tails doubled to 4 uA (+0.1 mW at tt). Three other attempts are
+       in the design failure notes.
+     - gm_hd3 (extracted): -50.77, -48.12, -48.08, -43.67 dBc at tt, ss_hot, ff_cold, ss_cold
+   * - L4
+     - The kit's LU.b rule passes an N+ shape when any part of it lies near a tie, so a long N+ strip
+       half of which is 30 um from the nearest tie passes the kit's deck.
+     - moderate
+     - lugsail/rules.py measures every point of N+ outside a well against the ties (and the wide-metal
+       spacing rules), on both blocks in ``make check``. The planted fault nmos_ties_left_out (the unit's
+       NMOS rows drawn without their tie strips) reads 41.6 um there.
+     - lugsail/tests/test_rules.py (each rule just met and just missed, both orders); ``make rule-check``:
+       LU.b worst 4.68 um (unit) and 4.49 um (cmfb); fault nmos_ties_left_out
+

@@ -514,4 +514,6 @@ subthreshold pair is not in it (its width at 0.8 and 1.25 times moved nothing at
 - Attempt 3, twice the error amplifiers' tail current (4 uA): -41.40; with 6.4 um compensation -42.02,
   with three times the current -42.79, and with gp's and gn's couplings and the u nodes' well
   capacitance removed as a rerouted layout would -46.33. Kept: 4 uA tails, and the layout's second
-  pass (gp, gn, up and un kept off other signal tracks, smaller shift wells).
+  pass (gp, gn, up and un kept off other signal tracks, the loop devices' finger metal cut short).
+- Result on the drawing with both: -43.67 dBc at ss_cold, -50.77 at tt, -48.12 at ss_hot, -48.08 at
+  ff_cold (gm_hd3, extracted, `make check`'s run).
