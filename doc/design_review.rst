@@ -205,7 +205,7 @@ a bench; *minor* makes a figure hard to read.
      - moderate
      - lugsail/rules.py measures every point of N+ outside a well against the ties (and the wide-metal
        spacing rules), on both blocks in ``make check``. The planted fault nmos_ties_left_out (the unit's
-       NMOS rows drawn without their tie strips) reads 41.6 um there.
+       NMOS rows drawn without their tie strips) reads 46.1 um there.
      - lugsail/tests/test_rules.py (each rule just met and just missed, both orders); ``make rule-check``:
        LU.b worst 4.68 um (unit) and 4.49 um (cmfb); fault nmos_ties_left_out
 
