@@ -108,6 +108,21 @@ proc strips {x nf l} {
 set mos {viasrc 0 viadrn 0 viagate 0 doports 0 guard 0 conn_gates 1}
 set below [list topc 0 botc 1 {*}$mos]    ;# gate contact under the device
 set above [list topc 1 botc 0 {*}$mos]    ;# gate contact over it
+
+# Row of multi-finger PMOS of one size: gate stub from the contact at yg to its track, strips
+# alternately to the drain and the source track from sd
+proc pmos_row {o yg sd w l contacts table} {
+    foreach {name x nf gate drain source} $table {
+        device $name $::pmos $x $o w $w l $l nf $nf {*}$contacts
+        stub $x $yg $gate
+        set k 0
+        foreach s [strips $x $nf $l] {
+            stub $s $sd [expr {$k % 2 ? $source : $drain}]
+            incr k
+        }
+    }
+}
+
 set nmos sg13g2::sg13_lv_nmos
 set pmos sg13g2::sg13_lv_pmos
 
@@ -157,17 +172,9 @@ tie ntap 13.3 $col_left $col_right $x_vdd
 
 # pair B, gate contacts up: dummy B1 B2 B2 B1 dummy, pieces of 2 fingers 4/2
 set o 18.6
-set sd [expr {$o - 0.095}]
-set g [expr {$o + 2.125}]
-foreach {name x nf gate drain source} {
+pmos_row $o [expr {$o + 2.125}] [expr {$o - 0.095}] 4 2 $above {
     dummy_b1 7.0 1 22.1 13.3 13.3  xb1_0 11.6 2 21.5 14.6 15.8  xb2_0 17.4 2 22.7 14.0 15.2
-    xb2_1 23.2 2 22.7 14.0 15.2  xb1_1 29.0 2 21.5 14.6 15.8  dummy_b2 33.6 1 22.1 13.3 13.3} {
-    device $name $pmos $x $o w 4 l 2 nf $nf {*}$above
-    stub $x $g $gate
-    foreach s [strips $x $nf 2] k {0 1 2} {
-        if {$k % 2 == 0} {stub $s $sd $drain} else {stub $s $sd $source}
-    }
-}
+    xb2_1 23.2 2 22.7 14.0 15.2  xb1_1 29.0 2 21.5 14.6 15.8  dummy_b2 33.6 1 22.1 13.3 13.3}
 htrack 14.0 $x_dv 25.58    ;# dv
 htrack 14.6 $x_dd 31.38    ;# dd
 htrack 15.2 17.4 $x_sb2    ;# sb2
@@ -181,17 +188,9 @@ htrack 23.3 5.0 29.0       ;# sensp
 
 # pair A, gate contacts down: dummy A1 A2 A2 A1 dummy
 set o 26.3
-set sd [expr {$o + 0.095}]
-set g [expr {$o - 2.125}]
-foreach {name x nf gate drain source} {
+pmos_row $o [expr {$o - 2.125}] [expr {$o + 0.095}] 4 2 $below {
     dummy_a1 7.0 1 22.1 31.6 31.6  xa1_0 11.6 2 23.3 31.0 29.2  xa2_0 17.4 2 22.7 30.4 29.8
-    xa2_1 23.2 2 22.7 30.4 29.8  xa1_1 29.0 2 23.3 31.0 29.2  dummy_a2 33.6 1 22.1 31.6 31.6} {
-    device $name $pmos $x $o w 4 l 2 nf $nf {*}$below
-    stub $x $g $gate
-    foreach s [strips $x $nf 2] k {0 1 2} {
-        if {$k % 2 == 0} {stub $s $sd $drain} else {stub $s $sd $source}
-    }
-}
+    xa2_1 23.2 2 22.7 30.4 29.8  xa1_1 29.0 2 23.3 31.0 29.2  dummy_a2 33.6 1 22.1 31.6 31.6}
 htrack 29.2 11.6 $x_sa1    ;# sa1
 htrack 29.8 17.4 $x_sa2    ;# sa2
 htrack 30.4 $x_dv 25.58    ;# dv
@@ -200,16 +199,9 @@ htrack 31.6 $x_vdd 42.2    ;# vdd
 
 # tails row: dummy xta xmpb xtb dummy, 4 fingers of 2/2
 set o 34.4
-set sd [expr {$o + 0.095}]
-foreach {name x nf gate drain} {
-    dummy_t1 7.0 1 31.6 38.1  xta 14.0 4 32.4 37.5  xmpb 24.6 4 32.4 36.3
-    xtb 35.2 4 32.4 36.9  dummy_t2 42.2 1 31.6 38.1} {
-    device $name $pmos $x $o w 2 l 2 nf $nf {*}$below
-    stub $x [expr {$o - 1.125}] $gate
-    foreach s [strips $x $nf 2] k {0 1 2 3 4} {
-        if {$k % 2 == 0} {stub $s $sd $drain} else {stub $s $sd 38.1}
-    }
-}
+pmos_row $o [expr {$o - 1.125}] [expr {$o + 0.095}] 2 2 $below {
+    dummy_t1 7.0 1 31.6 38.1 38.1  xta 14.0 4 32.4 37.5 38.1  xmpb 24.6 4 32.4 36.3 38.1
+    xtb 35.2 4 32.4 36.9 38.1  dummy_t2 42.2 1 31.6 38.1 38.1}
 htrack 32.4 $x_pb 35.2     ;# pb gates
 htrack 36.3 $x_pb 29.36    ;# pb, xmpb drains
 htrack 36.9 30.44 $x_tb    ;# tb
