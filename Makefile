@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -28,6 +28,16 @@ LAYOUTS := transconductor cmfb
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
+# The benches' netlists of the drawn blocks: Magic's extraction (capacitance only), as the block's own
+# configuration signs it off, with each device's parallel fingers merged (lugsail/fingers.py)
+extracted: $(LAYOUTS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds signoff/%.toml lugsail/fingers.py
+	mkdir -p $(BUILD)/extracted/magic
+	rm -f $(BUILD)/extracted/magic/$*.spice
+	$(SIGNOFF) extract signoff/$*.toml $* --to $(BUILD)/extracted/magic
+	$(PYTHON) -m lugsail.fingers $(BUILD)/extracted/magic/$*.spice $@
+
 $(BUILD)/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
@@ -45,16 +55,16 @@ rule-check: setup layout
 	$(KLAYOUT_PYTHON) -m lugsail.rules $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 # The whole channel at the typical corner, with the search acting through d_cosim
-channel: setup rtl
+channel: setup rtl extracted
 	$(SIGNOFF) sim signoff/lugsail.toml channel --corner tt
 
 # The channel at both ends of the peak detector's load tolerance (50 and 150 fF a side)
-channel-load: setup rtl
+channel-load: setup rtl extracted
 	$(SIGNOFF) sim signoff/lugsail.toml channel --corner tt --at cdet=50f,150f --out $(BUILD)/channel-load
 
 # The Gm-ratio bench's own known answer: Cr x 1.05 must move ratio_error_pct by -5 +- 0.3 (the deck prints
 # no ratio figure otherwise)
-gm-ratio-known: setup
+gm-ratio-known: setup extracted
 	$(SIGNOFF) sim signoff/lugsail.toml gm_ratio --corner tt --samples 0 -j 1 --out $(BUILD)/gm-ratio-known | tee $(BUILD)/gm-ratio-known.log
 	grep -q 'known_shift_pct' $(BUILD)/gm-ratio-known.log
 	grep -Eq 'ratio_error_pct=[-+0-9]' $(BUILD)/gm-ratio-known.log
@@ -70,7 +80,7 @@ $(BUILD)/sar_tb.vvp: rtl/sar.sv tb/sar_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/sar.sv tb/sar_tb.sv
 
-signoff: setup rtl layout
+signoff: setup rtl layout extracted
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 # Each block's shortest bench at the crossings of the operating range (benches/crossings.toml), once,
@@ -78,7 +88,7 @@ signoff: setup rtl layout
 # outside CI; each crossing's log goes to build/crossings/CORNER.log (results in doc/crossings.md)
 CROSS_BENCHES ?= csa_loop csa_gain servo_loop dac_loop cmp_offset startup gm_unit gm_hd3 cmfb_loop
 CROSS_CORNERS ?= x_ff_hot_low x_ss_bcs x_ff_wcs x_sf_hot_low x_fs_hot_low x_sf_cold_high x_fs_cold_high
-crossings: setup rtl
+crossings: setup rtl extracted
 	mkdir -p $(BUILD)/crossings
 	set -e; for corner in $(CROSS_CORNERS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner --samples 0 -j 2 \
@@ -87,7 +97,7 @@ crossings: setup rtl
 
 # doc/channel.png from the channel at the four corners, run side by side (about 20 minutes)
 PLOT_CORNERS := tt ss_hot ff_cold ss_cold
-plots: setup rtl
+plots: setup rtl extracted
 	for corner in $(PLOT_CORNERS); do \
 	  $(SIGNOFF) sim signoff/lugsail.toml channel --corner $$corner --out $(BUILD)/plots/$$corner > $(BUILD)/plots-$$corner.log 2>&1 & \
 	done; wait

@@ -29,7 +29,7 @@ DECK = Path(__file__).resolve().parent / "channel.sp"
 
 # Each run's time limit; the sign-off run's own limit (the bench's minutes) holds the two together
 OP_MINUTES = 15
-TRAN_MINUTES = 160
+TRAN_MINUTES = 100
 
 
 def body(corner, logic):

@@ -23,14 +23,17 @@ iac 0 n1p dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* Replica integrating; the bench holds Cr's difference at DC only (1e6 H: 1e-12 S at f0 against 5 uS)
+* Replica integrating; a resistor holds Cr's difference at DC. Being real, it adds only to the real part
+* of the admittance across Cr, and k and Cr below are read from the imaginary part of 1/v(cr) alone.
+* (An inductor of 1e6 H held it before: ngspice's operating point by transient, which these netlists
+* need, never settled its current, and the ratio read 0.4 to 0.8% off the DC operating point.)
 xreplica vdd 0 vtune sub_en vcm2 rvp rvn vthp vthn rst int chop ib_replica cr_p cr_n vdref replica
 vrst rst 0 0
 vint int 0 {vdd}
 vchop chop 0 0
 vrvp rvp vcm2 dc 0 ac 0.5
 vrvn rvn vcm2 dc 0 ac 0.5 180
-lhold cr_p cr_n 1e6
+rhold cr_p cr_n 1meg
 icrp 0 cr_p dc 0 ac 0
 icrn 0 cr_n dc 0 ac 0 180
 * known answer: these grow to 5% of Cr after the first reading, which must then fall by 1 - 1/1.05
@@ -43,6 +46,10 @@ ckan cr_n 0 1e-18
 * the replica's mismatch turned it into a differential current at f0
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
+* Each analysis's operating point straight from a 20 us transient (100 ns steps): on the extracted units
+* Newton and gmin stepping fail and source stepping takes 8 minutes to reach the same point (the ratio
+* within 0.002% of it; 100 us gives the same to 0.0001%)
+optran 0 0 0 100n 20u 0
 op
 
 alter @vrvp[acmag] = 0

@@ -517,3 +517,24 @@ subthreshold pair is not in it (its width at 0.8 and 1.25 times moved nothing at
   pass (gp, gn, up and un kept off other signal tracks, the loop devices' finger metal cut short).
 - Result on the drawing with both: -43.67 dBc at ss_cold, -50.77 at tt, -48.12 at ss_hot, -48.08 at
   ff_cold (gm_hd3, extracted, `make check`'s run).
+
+**The Gm-ratio bench read its ratio off an unsettled operating point.** Cause: on the extracted units
+Newton and gmin stepping fail, and ngspice fell back on its operating point by transient (10 us), through
+which the inductor that held Cr's difference at DC (1e6 H) never settled its current. Sample 1 at tt
+(Magic's netlist) read -3.298% in the CI run after the failed stepping, -3.684% from a 10 us transient
+and -3.431% from 100 us, where source stepping, after 499 s, reaches the DC point at -2.909%. Fix: a
+1 MOhm resistor holds the difference (real, so it leaves the imaginary part of 1/v(cr), from which k
+and Cr are read, alone; the known answer still reads -4.78% for -4.76), and each analysis's operating
+point comes straight from a 20 us transient: -2.911% (100 us: -2.909%). The ratio figures of the runs
+before this (schematic and extracted) carry that error of up to 0.8%.
+
+**The extracted blocks made CI run past its two hours.** Cause: Magic writes each finger as a device
+(155 transistors in a unit against the schematic's 46, 26 units in the channel), ngspice's default
+sparse solver took minutes over each operating point of the extracted blocks, and gm_ratio spent 15 to
+22 minutes a sample in stepping (above). The channel's transient took 75 to 99 minutes a corner, gm_ratio
+about 450 core-minutes in all, gm_unit over 30 minutes a corner. Fix: KLU in every deck but the .noise
+ones (ngspice runs no .noise with KLU): gm_unit at tt 1.5 minutes (the unit's 64-code sweep 42 s against
+7 minutes, its CM step 11 s against 13 minutes); the benches simulate Magic's netlist with each device's
+parallel fingers merged (make extracted, lugsail/fingers.py: 52 devices in the unit, 20 in the cmfb),
+which gives the same unit Gm over all 64 codes to five digits and moves HD3 at tt by 0.18 dB (-50.95
+against -50.77 dBc, gm_hd3 tt); gm_ratio's operating point as above (236 s a sample at tt).
