@@ -3,7 +3,7 @@ cmfb_alone: the common-mode feedback on its own, sense offset and sense transcon
 * The sense sides balance where v(dd) = v(dv) (equal diodes carry equal currents); the offset is that level
 * less vcm. ctl_gain is the change of ctl per volt of sense common mode at balance.
 * Figures: offset_mv; ctl_gain.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
 * the bias block's 1 uA into ib, with a source's output resistance

@@ -9,7 +9,7 @@ cmp_offset: comparator input offset by a slow differential ramp through repeated
 * figure is printed unless exactly one flip from low to high is found.
 .param tper=1u nstb=250 vspan=10m vlevel=0.40
 .param tramp={nstb*tper}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
 * the bias block's 1 uA into ib, with a source's output resistance

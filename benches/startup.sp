@@ -54,7 +54,7 @@ cvt vtune 0 1p
 cl2p n2p 0 100f
 cl2n n2n 0 100f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .tran 20n 40u
 
 * ---- Figures at the end of the run (no figure is printed from a measure that failed)

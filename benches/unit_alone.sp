@@ -4,7 +4,7 @@ unit_alone: one unit transconductor on its own, outputs held at node 2's level
 * copy of the unit's output source as a diode carrying 0.4 uA, as the cmfb's ctl diode gives it.
 * Figures: gu_us, the differential output current over the differential input at 1 kHz; phase_1m_deg,
 * its phase at 1 MHz, positive for a lead (the drain loops and the drawn wiring); idd_ua, the unit's supply current at rest.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 vdd vdd 0 {vdd}
 * the bias block's 1 uA into ib, with a source's output resistance

@@ -537,4 +537,5 @@ ones (ngspice runs no .noise with KLU): gm_unit at tt 1.5 minutes (the unit's 64
 7 minutes, its CM step 11 s against 13 minutes); the benches simulate Magic's netlist with each device's
 parallel fingers merged (make extracted, lugsail/fingers.py: 52 devices in the unit, 20 in the cmfb),
 which gives the same unit Gm over all 64 codes to five digits and moves HD3 at tt by 0.18 dB (-50.95
-against -50.77 dBc, gm_hd3 tt); gm_ratio's operating point as above (236 s a sample at tt).
+against -50.77 dBc, gm_hd3 tt); gm_ratio's operating point as above (236 s a sample at tt). The startup deck, whose shaper holds 11
+units, ran past 25 minutes a corner on the merged netlist with the sparse solver; with KLU, 44 s at ss_cold.
