@@ -4,11 +4,11 @@ Design review
 This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
 architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
 transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), and the cases that
-the drawn and extracted blocks raised (L1 to L4). Each row gives the failing case, its severity, what the
+the drawn and extracted blocks raised (L1 to L6). Each row gives the failing case, its severity, what the
 design does about it, and the run or test that covers it. Runs are named by bench and corner (``signoff
 sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through benches/channel.py). The figures in
 rows R1 to C3 are from the schematic runs of the second-cut channel, before the transconductor and the
-cmfb were drawn; rows L1 to L4 name their runs and say which figures are extracted. The README's results
+cmfb were drawn, except where a row names a later one; rows L1 to L6 name their runs and say which figures are extracted. The README's results
 table has the current figures, extracted wherever a bench lists a drawn block. The channel model is not
 built, so no figure here is from the model. "Open" means the row's figure is not met yet and stands in
 signoff/pending.
@@ -47,7 +47,7 @@ a bench; *minor* makes a figure hard to read.
      - serious
      - Replica inputs and Cr on vcm2 like node 2; the unit's Gm at vcm1 and vcm2 compared directly; the
        mismatch bench reads the replica's Gu/Cr against the shaper's w0 with every cmfb in.
-     - gm_unit: gm_vcm1_vcm2_pct 0.26, 0.40, 0.45, 0.04% at tt, ss_hot, ff_cold, ss_cold (limit 0.5, met); gm_ratio tt, 30 samples: mean -2.54%, sigma 1.10% (its known answer, Cr x 1.05, moves the reading by -4.54 to -4.75% in every sample). Open while the channel is 1.4 to 7% slow at 2 fC
+     - gm_unit: gm_vcm1_vcm2_pct 0.26, 0.40, 0.45, 0.04% at tt, ss_hot, ff_cold, ss_cold (limit 0.5, met); gm_ratio tt, 30 samples: mean -2.54%, sigma 1.10% (its known answer, Cr x 1.05, moves the reading by -4.54 to -4.75% in every sample); on the extracted blocks with the bench's settled operating point (L5): mean -2.80%, sigma 0.84% (make check's run, -4.78% known reading in every sample). Open while the channel is slow at 2 fC
    * - R4
      - An untailed subthreshold pair summed the wrong way doubles a3; a tailed one saturates.
      - serious
@@ -132,7 +132,7 @@ a bench; *minor* makes a figure hard to read.
      - The replica's mismatch reading spread 8% sigma against the shaper's 0.5%, unexplained.
      - serious
      - The bench reads a known answer first; the cause is in doc/failures.md (calibration).
-     - Known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in all 30 samples (gm_ratio tt, mismatch; -5 +- 0.3 required, else no ratio figure is printed; also ``make gm-ratio-known``). Spread: sigma 1.10% over 30 samples, against the first cut's 8% (the cause, one ac analysis driving both sides, in doc/failures.md, calibration). Fixed.
+     - Known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in all 30 samples (gm_ratio tt, mismatch; -5 +- 0.3 required, else no ratio figure is printed; also ``make gm-ratio-known``). Spread: sigma 1.10% over 30 samples, against the first cut's 8% (the cause, one ac analysis driving both sides, in doc/failures.md, calibration); 0.84% on the extracted blocks (L5). Fixed.
    * - R18
      - The strobe met the end of integration (about 2 mV late, 1% of Gm), and Cr was trimmed at tt to
        hide it.
@@ -208,4 +208,25 @@ a bench; *minor* makes a figure hard to read.
        NMOS rows drawn without their tie strips) reads 46.1 um there.
      - lugsail/tests/test_rules.py (each rule just met and just missed, both orders); ``make rule-check``:
        LU.b worst 4.68 um (unit) and 4.49 um (cmfb); fault nmos_ties_left_out
-
+   * - L5
+     - The gm_ratio bench held Cr's difference at DC with a 1e6 H inductor. On the extracted units Newton
+       and gmin stepping fail, ngspice fell back on its operating point by transient, and the inductor's
+       current never settled in it: the ratio read 0.4 to 0.8% off the DC operating point (sample 1 at tt:
+       -3.30% and -3.68% against -2.91% by source stepping).
+     - moderate
+     - A 1 MOhm resistor holds the difference (real, so k and Cr, read from the imaginary part of 1/v(cr),
+       are untouched), and each operating point comes from a 20 us transient, which reaches the source
+       stepping's point within 0.002%.
+     - gm_ratio tt, mismatch (extracted): its known answer -4.78% in every sample; ``make gm-ratio-known``
+   * - L6
+     - On the extracted blocks CI ran past its two hours: Magic writes every finger as a device (155 in a
+       unit against the schematic's 46), and ngspice's default solver took minutes over their operating
+       points.
+     - moderate
+     - KLU in every deck but the .noise ones, and the benches simulate Magic's netlist with each device's
+       parallel fingers merged (``make extracted``, lugsail/fingers.py; the netlist is matched to the
+       schematic by ``signoff`` before any bench). The merged unit's Gm agrees with Magic's over the 64
+       codes within 3e-6 and its HD3 within 0.3 dB; the channel's 40 fC pulse at ss_cold, where the unit's
+       CM recovery sets the peaking time, reads 1.368 us against 1.255 (doc/failures.md).
+     - lugsail/tests/test_fingers.py (two fingers drawn either way round, in both orders; devices that are
+       not parallel; a garbled or missing netlist fails); ``make check``'s run: 46 minutes on a clean clone

@@ -43,55 +43,55 @@ through d_cosim with Icarus, behind kit standard-cell buffers and bridges with e
 
 Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
 the model. The unit transconductor and the cmfb are drawn (Drawn blocks, below), and every bench that
-lists them simulates their extracted netlists: the figures of the channel, gm_hd3, gm_unit,
-gm_compensation, gm_loop, cmfb_loop, enc and gm_ratio are from the extracted blocks with the rest of the
-circuit on its schematic; csa_loop, csa_gain, servo_loop, dac_loop, cmp_offset and startup hold no drawn
-block and are schematic. The model is not built. The figures marked extracted, and csa_loop's, are from
-`make check`'s `signoff run signoff/lugsail.toml` on this machine after the blocks were drawn, except
-gm_loop's and gm_unit's noise factors and common-mode rows (`signoff sim signoff/lugsail.toml gm_unit
-gm_loop --corner CORNER`, extracted; gm_unit's figures read from its decks' logs, the bench having run
-past its 30 minutes with the machine shared). The other schematic figures (csa_gain, servo_loop, dac_loop, startup, cmp_offset) are from
-the runs before the drawing, of circuits that have not changed since, and the gm_unit rows so marked are
-from the unit before its error-amplifier tails went to 4 uA; `make check` re-runs them all. signoff/pending
-lists what is not met. Missed figures are in bold.
+holds them simulates their extracted netlists (Magic's capacitance extraction with each device's parallel
+fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, gm_compensation, gm_loop,
+cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
+schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
+schematic. The model is not built. Unless a row says otherwise, every figure is from `make check`'s
+`signoff run signoff/lugsail.toml` on a clean clone of this machine's last CI rehearsal (the commit
+that merged the fingers and put KLU in the startup deck, with the same circuits and benches as now).
+signoff/pending lists what is not met. Missed figures are in bold.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | run |
 |---|---|---|---|---|---|---|
-| code after calibration | - | 33 | 62 | 14 | 38 | channel (extracted) |
-| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.016 to 1.056 us** | **1.067 to 1.135 us** | **1.025 to 1.113 us** | **1.000 to 1.255 us** | channel (extracted) |
-| peaking time at the reset code 32, 20 fC before calibration | reported | 1.045 us | 1.580 us | 0.819 us | 1.276 us | channel (extracted) |
+| code after calibration | - | 33 | 62 | 13 | 38 | channel (extracted) |
+| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.013 to 1.053 us** | **1.065 to 1.132 us** | **1.036 to 1.128 us** | **0.991 to 1.368 us** | channel (extracted) |
+| peaking time at the reset code 32, 20 fC before calibration | reported | 1.042 us | 1.576 us | 0.816 us | 1.269 us | channel (extracted) |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel (extracted) |
-| INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.10% | **1.32%** | 0.10% | **1.43%** | channel (extracted) |
-| residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.61 mV | -1.74 mV | -0.68 mV | -0.67 mV | channel (extracted) |
-| gain | reported | 4.48 mV/fC | 4.00 mV/fC | 4.96 mV/fC | 3.82 mV/fC | channel (extracted) |
-| power, idle after calibration | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.895 mW | 0.510 mW | channel (extracted) |
-| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -50.77 | -48.12 | -48.08 | -43.67 | gm_hd3 (extracted) |
-| HD3 compensation, pair on against off | >= 10 dB at tt | **-1.03 dB** (-50.77 on, -51.80 off; Gm matched 0.014%) | | | | gm_compensation (extracted) |
-| ENC | <= 400 e at tt, ss_hot | 254.9 e | **480.1 e** | | | enc (extracted) |
-| ENC breakdown: CSA, parallel, shaper, other | reported | 129.3, 130.0, 169.9, 49.8 e | 173.6, 395.9, 183.5, 99.7 e | | | enc (extracted, the same .noise run) |
+| INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.10% | **1.33%** | 0.10% | **1.14%** | channel (extracted) |
+| residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel (extracted) |
+| gain | reported | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel (extracted) |
+| power, idle after calibration | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel (extracted) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -50.95 | -48.25 | -48.21 | -43.94 | gm_hd3 (extracted) |
+| HD3 compensation, pair on against off | >= 10 dB at tt | **-0.91 dB** (-50.95 on, -51.86 off; Gm matched 0.014%) | | | | gm_compensation (extracted) |
+| ENC | <= 400 e at tt, ss_hot | 254.1 e | **479.1 e** | | | enc (extracted) |
+| ENC breakdown: CSA, parallel, shaper, other | reported | 129.0, 129.7, 169.1, 49.7 e | 173.3, 395.2, 182.8, 99.5 e | | | enc (extracted, the same .noise run) |
 | CSA loop phase margin | >= 55 deg | 81.0 | 84.6 | 81.2 | 80.2 | csa_loop |
-| common-mode loops, the lowest (node 1, node 2, replica, replica dummies) | >= 50 deg | 66.55 (89.5, 72.4, 66.6, 73.2) | 79.20 (90.4, 86.4, 79.2, 83.7) | 61.08 (89.6, 69.4, 61.1, 68.0) | 87.95 (90.5, 90.1, 88.0, 90.1) | cmfb_loop (extracted) |
-| bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup (schematic; the blocks it holds are unchanged) |
-| servo, DAC buffer, shaper loops (ours) | >= 45 deg | 87.2, 71.9, 76.2 | 91.6, 74.3, 76.4 | 87.8, 68.2, 76.1 | 86.2, 76.2, 78.1 | servo_loop, dac_loop (schematic), gm_loop (extracted) |
+| common-mode loops, the lowest (node 1, node 2, replica, replica dummies) | >= 50 deg | 66.71 (89.5, 72.7, 66.7, 73.4) | 79.29 (90.4, 86.6, 79.3, 83.8) | 61.26 (89.7, 69.7, 61.3, 68.3) | 87.96 (90.5, 90.4, 88.0, 90.1) | cmfb_loop (extracted) |
+| bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup (extracted shaper) |
+| servo, DAC buffer, shaper loops (ours) | >= 45 deg | 87.2, 71.9, 76.2 | 91.6, 74.3, 76.3 | 87.8, 68.2, 76.1 | 86.2, 76.2, 78.1 | servo_loop, dac_loop (schematic), gm_loop (extracted) |
 | out less node 1 at rest (ours) | >= 0.2 V | 0.2032 | 0.2002 | 0.2048 | 0.2037 | csa_loop |
 | Mz against 32 Mf over node 1's swing (ours) | <= 2% | 0.99% | 1.37% | 1.11% | 0.88% | csa_loop |
-| unit noise factor at 30 kHz, 160 kHz, 1 MHz (ours) | <= 5 at tt, ss_hot | **5.82**, 4.56, 4.41 | **5.55**, 4.15, 3.97 | | | gm_unit (extracted) |
-| unit Gm against input CM (ours) | <= 0.5%/100 mV | **1.41** | **1.67** | **5.62** | 0.19 | gm_unit (extracted) |
+| unit noise factor at 30 kHz, 160 kHz, 1 MHz (ours) | <= 5 at tt, ss_hot | **5.82**, 4.56, 4.41 | **5.55**, 4.15, 3.97 | 5.75, 4.63, 4.50 (not judged) | 12.26, 10.52, 10.46 (not judged) | gm_unit (extracted) |
+| unit Gm against input CM (ours) | <= 0.5%/100 mV | **1.41** | **1.67** | **5.62** | 0.20 | gm_unit (extracted) |
 | unit Gm at vcm1 against vcm2 (ours) | <= 0.5% | 0.23% | 0.34% | 0.45% | 0.01% | gm_unit (extracted) |
-| unit Gm 0.1 us after a 90 mV CM step (ours) | <= 0.5% | **18.9%** | **13.8%** | **26.2%** | **38.4%** | gm_unit (extracted) |
-| tune range to spare at codes 0 and 63 (ours) | >= 5% each | 41.4%, 58.7% | 101.7%, 7.0% | 8.2%, 103.8% | 72.3%, 52.4% | gm_unit (schematic, 2 uA error-amplifier tails, before the drawing) |
-| largest Gm step a code (ours) | <= 1.8% | 1.34% | 1.25% | 1.32% | 1.70% | gm_unit (schematic, 2 uA error-amplifier tails, before the drawing) |
-| branch bias I/Gu (ours) | <= 0.2 V | 0.160 | 0.153 | 0.166 | 0.161 | gm_unit (schematic, 2 uA error-amplifier tails, before the drawing) |
-| replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.54%, sigma 1.10% (schematic, before the drawing; nominal on the extracted blocks -3.08%) | | | | gm_ratio tt, mismatch (its known answer: Cr x 1.05 moves the reading by -4.54 to -4.75% in every sample; -4.76% on the extracted nominal) |
+| unit Gm 0.1 us after a 90 mV CM step (ours) | <= 0.5% | **19.2%** | **14.0%** | **26.2%** | **39.2%** | gm_unit (extracted) |
+| tune range to spare at codes 0 and 63 (ours) | >= 5% each | 45.4%, 60.8% | 108.1%, 8.2% | 9.9%, 107.3% | 81.0%, 54.0% | gm_unit (extracted) |
+| largest Gm step a code (ours) | <= 1.8% | 1.41% | 1.33% | 1.38% | **1.84%** | gm_unit (extracted; at code 1, 1.61% at the calibrated code 38) |
+| output resistance x Gu (ours) | >= 200 | 395 | 330 | 400 | 390 | gm_unit (extracted) |
+| branch bias I/Gu (ours) | <= 0.2 V | 0.164 | 0.156 | 0.171 | 0.163 | gm_unit (extracted) |
+| replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.80%, sigma 0.84% (-4.38 to -0.89%) | | | | gm_ratio tt, mismatch, extracted (its known answer: Cr x 1.05 moves the reading by -4.78% in every sample) |
 | comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
 | model rows, logic bench, reset test, OpenROAD run | see the specification | not built | | | | signoff/pending |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
-2 fC 25 us apart, 198 us in all) took about 75 minutes a corner on the extracted blocks (tt: 1 minute
-for the front end's operating point, 2.5 for the replica's and the whole channel's, then 75 for the
-transient, on one core of this machine while the rest of `signoff run` shared it); on the schematic it
-took about 20.
+2 fC 25 us apart, 198 us in all) took 33 minutes at tt on the extracted blocks (`signoff sim`, with
+three other benches sharing the machine: 34 s for the front end's operating point, 10 s for the
+replica's, 1.7 minutes for the whole channel's, then 31 for the transient); on Magic's unmerged netlist
+and the default solver in the blocks' other decks it took 81. On the merged netlist the 40 fC pulse at
+ss_cold peaks at 1.368 us against 1.255 on the unmerged one, where the other charges and corners agree
+within 1.4% (doc/failures.md, the drawn blocks in the channel).
 
 ![The channel at tt: output and code against time; peaking time against charge at the four corners](doc/channel.png)
 
@@ -108,9 +108,9 @@ nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench 
 `make channel-load` runs the channel at tt at both ends: at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
 
 Where the channel stands: with both blocks extracted, the search calibrates at every corner within its
-62 cycles and power at tt is 0.671 mW, but the peaking time is 0.2 to 7% long at 2 fC and grows with the
-charge (to 1.056 us at tt and 1.255 us at ss_cold at 40 fC), so peaking_time and INL are missed as they
-were on the schematic. The causes are the replica's tracking of node 2 and the unit's Gm after node 1's
+62 cycles and power at tt is 0.671 mW, but the peaking time is up to 6.5% long at 2 fC (ss_hot) and grows
+with the charge (to 1.053 us at tt and 1.368 us at ss_cold at 40 fC), so peaking_time and INL are missed
+as they were on the schematic, and the largest tune step a code is 1.84% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2 and the unit's Gm after node 1's
 common-mode step (gm_cm_step_pct); a lower threshold of node 1's common-mode sink was tried and not kept.
 The three attempts and the analysis are in doc/failures.md and the rows stand in signoff/pending.
 
@@ -122,8 +122,16 @@ unit, cap_cmim) in rows and wires them. Each terminal rises on Metal2 into the c
 net has one Metal3 track in a channel, and Metal4 spines join a net's tracks from row to row.
 layout/finish_gds.py adds the EXTBlock that Magic leaves out over the rppd bodies. `make layout` builds
 both GDS files under build/layout/ and `make layout-png` draws the pictures below. Every bench that lists a
-drawn block simulates its extracted netlist (capacitance only, from `signoff`'s extraction): the channel,
-gm_hd3, gm_unit, gm_compensation, gm_loop, cmfb_loop, enc and gm_ratio (through the replica's units).
+drawn block simulates its extracted netlist: the channel, gm_hd3, gm_unit, gm_compensation, gm_loop,
+cmfb_loop, enc, startup and gm_ratio (through the shaper's and the replica's units). `make extracted`
+takes Magic's capacitance extraction of each block as its own configuration signs it off (`signoff
+extract signoff/transconductor.toml`, and the cmfb's), and lugsail/fingers.py merges each device's
+parallel fingers into one multi-finger device with the junction areas summed (the unit's 155 transistor
+fingers as 52 devices, the cmfb's 55 as 20); every capacitor and resistor stripe is kept as Magic wrote
+it. signoff/lugsail.toml names the result as each block's `extracted` netlist, which `signoff` matches
+against the schematic before any bench runs. The merged unit gives the same Gm as Magic's netlist over
+all 64 codes (within 3e-6 at tt) and HD3 within 0.3 dB; the channel's transient takes 31 minutes at tt
+against 75.
 
 Matching and ties:
 - Unit: the triode pair's series halves in one row ABBA (xtp1 xtn1 xtn2 xtp2) between dummies, the
@@ -176,10 +184,9 @@ installed):
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
-On this machine (8 cores) a clean clone's .ci/run took 39 minutes before the blocks were drawn. On the
-extracted blocks the four channel runs take about 75 minutes side by side and gm_ratio's 30 samples
-about 14 minutes each, so .ci/run takes well over an hour; it ends SIGNOFF OPEN with every failing row in
-signoff/pending.
+On this machine (8 cores) a clean clone's .ci/run, with ../shared read-only beside it, took 46 minutes
+on the extracted blocks (the four channel runs side by side 30 to 43 minutes, gm_ratio 2 to 3 minutes a
+sample); it ends SIGNOFF OPEN with every failing row in signoff/pending.
 
 Outside CI:
 

@@ -539,3 +539,22 @@ parallel fingers merged (make extracted, lugsail/fingers.py: 52 devices in the u
 which gives the same unit Gm over all 64 codes to five digits and moves HD3 at tt by 0.18 dB (-50.95
 against -50.77 dBc, gm_hd3 tt); gm_ratio's operating point as above (236 s a sample at tt). The startup deck, whose shaper holds 11
 units, ran past 25 minutes a corner on the merged netlist with the sparse solver; with KLU, 44 s at ss_cold.
+
+**The merged netlist moves the channel's 40 fC peaking time at ss_cold.** On Magic's unmerged netlist
+(make check's run before the merge) the channel at ss_cold read 1.0016, 0.9996, 1.0384, 1.1279, 1.2546
+and 1.2379 us at 2, 8, 16, 24, 32 and 40 fC; on the merged one 0.9992, 0.9911, 1.0252, 1.1141, 1.2483 and
+1.3681 us, at the same code (38). At tt and ss_hot every charge reads 0.2 to 0.3% shorter at the same
+codes; at ff_cold the search ends one code lower (13 against 14) and every charge reads 1.1 to 1.3%
+longer. The unit's own figures agree (Gm over 64 codes within 3e-6, HD3 within 0.3 dB, the CM step 39.2%
+against 38.4% at ss_cold). At ss_cold the 32 and 40 fC pulses are where node 1's common-mode step takes
+the unit's Gm furthest from its calibrated value (the peaking_time row's cause; on the unmerged netlist
+the 40 fC pulse even peaked earlier than the 32 fC one), and there a small change in the unit's recovery
+moves the peaking time by 10%. Not a fix: the row stands missed as before, and the merged netlist's
+figure is the one reported.
+
+**The extracted unit's tune step at ss_cold: 1.837% against our 1.8% (gm_unit ss_cold, extracted).** The
+step a code is the DAC's LSB over the unit's Gm, so it is largest at code 0, where the Gm is lowest: at
+ss_cold it falls from 1.84% at code 1 to 1.37% at code 63, and is 1.61% at the code the search ends on
+(38); 1.70% at code 1 on the schematic before the drawing. A DAC span 3% narrower would meet it, and take
+the same share off the 8.2% of range to spare at the top at ss_hot. Not retuned yet; the row stands in
+signoff/pending.
