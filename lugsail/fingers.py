@@ -2,8 +2,8 @@
 
     python3 -m lugsail.fingers MAGIC.spice OUT.spice
 
-Magic writes every finger of a multi-finger transistor as a device of its own (the unit's 155 transistors
-are 52 devices of the schematic's kind, the cmfb's 55 are 20). Fingers of one model, length and finger
+Magic writes every finger of a multi-finger transistor as a device of its own (the unit's 155 transistor
+fingers are 52 devices, the cmfb's 55 are 20). Fingers of one model, length and finger
 width whose gate, bulk and the pair of source and drain nets are the same are one device: it becomes one
 instance with ng fingers, w their sum, and the junction areas and perimeters of each side summed, a
 finger drawn the other way round adding its drain to the first one's drain side. This is the netlist that
@@ -73,7 +73,7 @@ def merge(text):
     subckts = [line for line in lines if line.lower().startswith(".subckt")]
     if len(subckts) != 1 or not any(line.lower().startswith(".ends") for line in lines):
         raise NetlistError("the file holds no single .subckt ... .ends")
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         found = transistor(line)
         if found is None:
@@ -85,7 +85,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "nodes": (d, g, s, b), "model": model, "others": others,
                            "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-            order.append(key)
             kept.append(key)
         device = groups[key]
         same_way = d == device["nodes"][0]
