@@ -229,4 +229,4 @@ a bench; *minor* makes a figure hard to read.
        codes within 3e-6 and its HD3 within 0.3 dB; the channel's 40 fC pulse at ss_cold, where the unit's
        CM recovery sets the peaking time, reads 1.368 us against 1.255 (doc/failures.md).
      - lugsail/tests/test_fingers.py (two fingers drawn either way round, in both orders; devices that are
-       not parallel; a garbled or missing netlist fails); ``make check``'s run: 46 minutes on a clean clone
+       not parallel; a garbled or missing netlist fails); ``make check``'s run: 46 and 49 minutes on a clean clone
