@@ -185,7 +185,7 @@ installed):
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
 On this machine (8 cores) a clean clone's .ci/run, with ../shared read-only beside it, took 46 and 49
-minutes in two runs on the extracted blocks (the four channel runs side by side 30 to 43 minutes, gm_ratio 2 to 3 minutes a
+minutes in two runs on the extracted blocks (the four channel runs side by side 30 to 46 minutes, gm_ratio 2 to 3 minutes a
 sample); it ends SIGNOFF OPEN with every failing row in signoff/pending.
 
 Outside CI:
