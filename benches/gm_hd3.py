@@ -24,7 +24,7 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran"):
         "vop outp hold2 0", "von outn hold2 0",
         f"vip inp hold2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
         f"vin inn hold2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
-        ".options method=gear reltol=1e-4 klu",
+        ngspice.OPTIONS,
         ".save i(vop) i(von)",
         ".control", f"tran 2n {6 / F0:g} 0 2n",
         "let idiff = i(vop) - i(von)", f"wrdata {name}.txt idiff", ".endc", ".end"])

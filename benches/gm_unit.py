@@ -31,12 +31,11 @@ PROBE = 0.005
 def noise_factors(corner, vtune):
     """F at each frequency of NOISE_FREQS: the outputs held at vcm2 by 0 V sources whose currents a
     1 MOhm transresistance turns into the noise output."""
-    # the default sparse solver here: ngspice runs no .noise analysis with KLU, which the other decks use
     lines = ["* unit noise factor", corner.preamble(), tuning.bias_block({"ib_replica"}),
              *tuning.unit_lines(vtune), "vop outp hold2 0", "von outn hold2 0",
              "hop xop 0 vop 1meg", "hon xon 0 von 1meg",
              "vip inp hold2 dc 0 ac 0.5", "vin inn hold2 dc 0 ac -0.5",
-             ".options method=gear reltol=1e-4", ".control", "op", "ac lin 1 1k 1k",
+             ngspice.NOISE_OPTIONS, ".control", "op", "ac lin 1 1k 1k",
              "let gm = abs(v(xop) - v(xon)) / 1e6", 'echo "unit_gm = $&gm"']
     for key, freq in NOISE_FREQS.items():
         lines += [f"noise v(xop,xon) vip lin 1 {freq:g} {freq:g}", "let vn = onoise_spectrum",
@@ -62,7 +61,7 @@ def cm_step(corner, vtune):
         "* unit common-mode step", corner.preamble(), tuning.bias_block({"ib_replica"}), *copies,
         f"vstep icm hold1 pwl(0 0 {STEP_AT} 0 {STEP_AT + rise} {STEP})",
         "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}",
-        ".options method=gear reltol=1e-4 klu", ".save i(vopa) i(vona) i(vopb) i(vonb)",
+        ngspice.OPTIONS, ".save i(vopa) i(vona) i(vopb) i(vonb)",
         ".control", f"tran 1n {STEP_AT + 0.4e-6:g} 0 1n",
         "let gmt = ((i(vopa) - i(vona)) - (i(vopb) - i(vonb))) / " + f"{2 * PROBE:g}",
         "wrdata unit_cm_step.txt gmt", ".endc", ".end"])
@@ -78,7 +77,7 @@ def output_conductance(corner, vtune):
     deck = "\n".join([
         "* unit output conductance", corner.preamble(), tuning.bias_block({"ib_replica"}),
         *tuning.unit_lines(vtune), "vop outp hold2 dc 0 ac 0.5", "von outn hold2 dc 0 ac -0.5",
-        "vip inp hold2 0", "vin inn hold2 0", ".options method=gear reltol=1e-4 klu",
+        "vip inp hold2 0", "vin inn hold2 0", ngspice.OPTIONS,
         ".control", "ac lin 1 1k 1k", "let go = abs(real(i(vop) - i(von)))",
         'echo "unit_go = $&go"', ".endc", ".end"])
     return ngspice.values(ngspice.run(deck, corner.folder, "unit_go"), "unit_go")["unit_go"]
@@ -92,7 +91,7 @@ def currents(corner, vtune):
         "xgm vddu 0 inp inn outp outn vtune cmcoff sub_en ib_replica vdref transconductor",
         "vddu vddu 0 {vdd}", "vcmc cmcoff 0 {vdd}", "vop outp hold2 0", "von outn hold2 0",
         "vip inp hold2 0", "vin inn hold2 0", "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}",
-        ".options method=gear reltol=1e-4 klu",
+        ngspice.OPTIONS,
         ".control", "op", "let branch = -(i(vop) + i(von)) / 2", 'echo "unit_branch = $&branch"',
         ".endc", ".end"])
     branch = ngspice.values(ngspice.run(deck, corner.folder, "unit_branch"), "unit_branch")["unit_branch"]
@@ -101,7 +100,7 @@ def currents(corner, vtune):
         "xgm vddu 0 inp inn outp outn vtune ctl sub_en ib_replica vdref transconductor",
         "xcm vdd 0 outp outn vcm2 ctl ib_replica cmfb", "vddu vddu 0 {vdd}",
         "vop outp hold2 0", "von outn hold2 0", "vip inp hold2 0", "vin inn hold2 0",
-        "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}", ".options method=gear reltol=1e-4 klu",
+        "vsub sub_en 0 {vdd}", f"vvt vtune 0 {vtune:.6f}", ngspice.OPTIONS,
         ".control", "op", "let total = -i(vddu)", 'echo "unit_total = $&total"', ".endc", ".end"])
     total = ngspice.values(ngspice.run(deck, corner.folder, "unit_total"), "unit_total")["unit_total"]
     return branch, total

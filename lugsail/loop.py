@@ -27,7 +27,7 @@ def loop_gain(corner, circuit, name, breaks, fstart=1e3, fstop=1e9, points=40):
         drive = " - ".join(f"v({d})" for d, _, _ in breaks)
         load = " - ".join(f"v({l})" for _, l, _ in breaks)
         probe = " - ".join(f"i(vbrk{k})" for k in range(len(breaks)))
-        deck = "\n".join([f"* {name} loop, {run} injection", body, ".options method=gear reltol=1e-4 klu",
+        deck = "\n".join([f"* {name} loop, {run} injection", body, ngspice.OPTIONS,
                           ".control", "op", f"ac dec {points} {fstart:g} {fstop:g}",
                           f"let vd = {drive}", f"let vl = {load}", f"let ip = -({probe})",
                           f"wrdata {name}_{run}.txt vd vl ip", ".endc", ".end"])

@@ -15,6 +15,13 @@ FATAL = re.compile(r"(?im)^(?:.*\berror\b.*|.*timestep too small.*|(?!\s*warning
                    r"|.*too many iterations.*|.*iteration limit reached.*|.*unable to open.*)$")
 
 
+# The options line of the unit-level decks: KLU, with which ngspice finds the extracted blocks' operating
+# points in seconds where its default sparse solver took minutes. NOISE_OPTIONS is the same without KLU,
+# for a deck with a .noise analysis, which ngspice does not run with KLU.
+NOISE_OPTIONS = ".options method=gear reltol=1e-4"
+OPTIONS = NOISE_OPTIONS + " klu"
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed or whose log reports an error."""
 

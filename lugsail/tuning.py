@@ -70,7 +70,7 @@ def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2"):
              "vop outp hold2 0", "von outn hold2 0",
              f"vicm icm {cm_node.replace('vcm', 'hold')} {cm_offset:g}",
              "vip inp icm dc 0 ac 0.5", "vin inn icm dc 0 ac -0.5",
-             ".options method=gear reltol=1e-4 klu",
+             ngspice.OPTIONS,
              ".control"]
     for k, vtune in enumerate(vtunes):
         lines += [f"alter vvt = {vtune:.6f}", "ac lin 1 1k 1k",
