@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test sar-bench sar-reset signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -79,6 +79,14 @@ sar-test: $(BUILD)/sar_tb.vvp
 $(BUILD)/sar_tb.vvp: rtl/sar.sv tb/sar_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ rtl/sar.sv tb/sar_tb.sv
+
+# The search against the channel model's replica (every code, every boundary, aborts, resets), and the
+# reset test (no output unknown after reset); each compiles rtl/sar.sv itself
+sar-bench: setup
+	$(SIGNOFF) sim signoff/lugsail.toml sar_bench --corner tt
+
+sar-reset: setup
+	$(SIGNOFF) sim signoff/lugsail.toml sar_reset --corner tt
 
 signoff: setup rtl layout extracted
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

@@ -82,7 +82,9 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | branch bias I/Gu (ours) | <= 0.2 V | 0.164 | 0.156 | 0.171 | 0.163 | gm_unit (extracted) |
 | replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.80%, sigma 0.84% (-4.38 to -0.89%) | | | | gm_ratio tt, mismatch, extracted (its known answer: Cr x 1.05 moves the reading by -4.78% in every sample) |
 | comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
-| model rows, logic bench, reset test, OpenROAD run | see the specification | not built | | | | signoff/pending |
+| search against the channel model's replica: 548 cases, 54 abort and reset scenarios | 0 failures | 0 | | | | sar_bench (`make sar-bench`; no corners) |
+| outputs unknown after reset, 220 samples | 0 | 0 | | | | sar_reset (`make sar-reset`; no corners) |
+| model rows, OpenROAD run | see the specification | not built | | | | signoff/pending |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
@@ -201,6 +203,8 @@ Outside CI:
 
 - spice/: one block a file (spice/gen_tune_dac.py types out spice/tune_dac.sp and says so)
 - rtl/sar.sv, tb/sar_tb.sv: the calibration search and its directed Icarus bench
+- tb/sar_bench.sv, tb/sar_reset.sv: the search's self-checking bench, its comparator answering from
+  the channel model's table (benches/sar_bench.py, lugsail/logic.py), and its reset test
 - benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
   finds the channel's operating point in steps and then runs benches/channel.sp
 - lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
