@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout extracted layout-png sar-flow sar-layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -49,6 +49,23 @@ layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
+# The search through the stock flow (flow/config.mk) into build/sar_flow, timed at the slow and fast
+# corners; signoff runs the same script as the bench sar_flow
+SAR_FLOW := $(BUILD)/sar_flow
+SAR_GDS := $(SAR_FLOW)/results/ihp-sg13g2/sar/base/6_final.gds
+
+sar-flow:
+	$(PYTHON) benches/sar_flow.py $(SAR_FLOW)
+
+$(SAR_GDS): rtl/sar.sv $(wildcard flow/*) benches/sar_flow.py lugsail/flow_reports.py
+	$(PYTHON) benches/sar_flow.py $(SAR_FLOW)
+
+# A picture of the routed search for doc/
+sar-layout-png: doc/sar_layout.png
+
+doc/sar_layout.png: $(SAR_GDS) layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@ 800
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script on each drawn block
 rule-check: setup layout

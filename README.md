@@ -82,7 +82,8 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | branch bias I/Gu (ours) | <= 0.2 V | 0.164 | 0.156 | 0.171 | 0.163 | gm_unit (extracted) |
 | replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.80%, sigma 0.84% (-4.38 to -0.89%) | | | | gm_ratio tt, mismatch, extracted (its known answer: Cr x 1.05 moves the reading by -4.78% in every sample) |
 | comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
-| model rows, logic bench, reset test, OpenROAD run | see the specification | not built | | | | signoff/pending |
+| search through the stock flow: worst setup, hold slack; routing violations | >= 0 ns, >= 0 ns; 0 | 148.72 ns (slow), 0.135 ns (fast); 0 | | | | sar_flow: the cells' slow and fast corners, RC 11% up and down, 5% derate |
+| model rows, logic bench, reset test | see the specification | not built | | | | signoff/pending |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
@@ -169,6 +170,14 @@ bring it to -43.67 dBc (the design failure notes give each step).
 
 ![The cmfb's layout](doc/cmfb_layout.png)
 
+The search (rtl/sar.sv, 35 registers, 3,113 um2 of cells after synthesis) goes through OpenROAD-flow-scripts' stock flow
+for ihp-sg13g2 (flow/config.mk, flow/sar.sdc: 500 ns period, repair at the slow and fast corners) in a
+run folder of its own; benches/sar_flow.py then extracts the routed design afresh and times it with one
+corner loaded at a time (flow/timing.tcl), and reads the detailed router's DRC report (lugsail/flow_reports.py).
+Synthesis to GDS and both corners take about a minute on 2 threads (`make sar-flow`).
+
+![The routed search: 110 um core inside the power ring](doc/sar_layout.png)
+
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine (they install the Python packages in requirements.txt;
@@ -196,11 +205,14 @@ Outside CI:
     make plots           # the channel at the four corners side by side, then doc/channel.png
     make pending         # the pending list
     make rule-check      # LU.b and the wide-metal spacing rules on build/layout/*.gds (lugsail/rules.py)
+    make sar-flow        # the search through the stock flow into build/sar_flow, timed at slow and fast
+    make sar-layout-png  # doc/sar_layout.png from the routed search's GDS
 
 ## Layout of the project
 
 - spice/: one block a file (spice/gen_tune_dac.py types out spice/tune_dac.sp and says so)
 - rtl/sar.sv, tb/sar_tb.sv: the calibration search and its directed Icarus bench
+- flow/: the stock flow's configuration and SDC for the search, and the corner timing script
 - benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
   finds the channel's operating point in steps and then runs benches/channel.sp
 - lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
