@@ -84,7 +84,8 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
 | search against the channel model's replica: 548 cases, 54 abort and reset scenarios | 0 failures | 0 | | | | sar_bench (`make sar-bench`; no corners) |
 | outputs unknown after reset, 220 samples | 0 | 0 | | | | sar_reset (`make sar-reset`; no corners) |
-| model rows, OpenROAD run | see the specification | not built | | | | signoff/pending |
+| search through the stock flow: worst setup, hold slack; routing violations | >= 0 ns, >= 0 ns; 0 | 148.72 ns (slow), 0.135 ns (fast); 0 | | | | sar_flow: the cells' slow and fast corners, RC 11% up and down, 5% derate |
+| model rows | see the specification | not built | | | | signoff/pending |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
@@ -171,6 +172,14 @@ bring it to -43.67 dBc (the design failure notes give each step).
 
 ![The cmfb's layout](doc/cmfb_layout.png)
 
+The search (rtl/sar.sv, 35 registers, 3,113 um2 of cells after synthesis) goes through OpenROAD-flow-scripts' stock flow
+for ihp-sg13g2 (flow/config.mk, flow/sar.sdc: 500 ns period, repair at the slow and fast corners) in a
+run folder of its own; benches/sar_flow.py then extracts the routed design afresh and times it with one
+corner loaded at a time (flow/timing.tcl), and reads the detailed router's DRC report (lugsail/flow_reports.py).
+Synthesis to GDS and both corners take about a minute on 2 threads (`make sar-flow`).
+
+![The routed search: 110 um core inside the power ring](doc/sar_layout.png)
+
 ## Set-up and use
 
 Two commands do all set-up on a fresh machine (they install the Python packages in requirements.txt;
@@ -198,6 +207,8 @@ Outside CI:
     make plots           # the channel at the four corners side by side, then doc/channel.png
     make pending         # the pending list
     make rule-check      # LU.b and the wide-metal spacing rules on build/layout/*.gds (lugsail/rules.py)
+    make sar-flow        # the search through the stock flow into build/sar_flow, timed at slow and fast
+    make sar-layout-png  # doc/sar_layout.png from the routed search's GDS
 
 ## Layout of the project
 
@@ -205,6 +216,7 @@ Outside CI:
 - rtl/sar.sv, tb/sar_tb.sv: the calibration search and its directed Icarus bench
 - tb/sar_bench.sv, tb/sar_reset.sv: the search's self-checking bench, its comparator answering from
   the channel model's table (benches/sar_bench.py, lugsail/logic.py), and its reset test
+- flow/: the stock flow's configuration and SDC for the search, and the corner timing script
 - benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
   finds the channel's operating point in steps and then runs benches/channel.sp
 - lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
