@@ -46,7 +46,9 @@ xdut vdd 0 inp inn vcm sample clk outp outn ib comparator
 set num_threads=1
 let tper = 1u
 let nstb = 250
-tran 1n 250u
+* 1 ns output grid for the decisions below; steps up to 10 ns between the edges (the same offset to
+* 0.01 uV as 1 ns steps at tt, in a third of the time)
+tran 1n 250u 0 10n
 set tranplot = $curplot
 * decisions and inputs on a 1 ns grid (the strobe's edges are at known times)
 linearize v(outp) v(inp) v(inn) v(clk)

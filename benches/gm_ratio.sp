@@ -46,12 +46,10 @@ ckan cr_n 0 1e-18
 * the replica's mismatch turned it into a differential current at f0
 .options method=gear reltol=1e-4 rshunt=1e12 klu
 .control
-* Each analysis's operating point straight from a 20 us transient (100 ns steps): on the extracted units
-* Newton and gmin stepping fail and source stepping takes 8 minutes to reach the same point (the ratio
-* within 0.002% of it; 100 us gives the same to 0.0001%)
+* Each analysis's operating point straight from a 20 us transient (100 ns steps; each ac finds its own):
+* on the extracted units Newton and gmin stepping fail and source stepping takes 8 minutes to reach the
+* same point (the ratio within 0.002% of it; 100 us gives the same to 0.0001%)
 optran 0 0 0 100n 20u 0
-op
-
 alter @vrvp[acmag] = 0
 alter @vrvn[acmag] = 0
 ac dec 200 50k 5meg

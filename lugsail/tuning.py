@@ -59,11 +59,12 @@ def unit_lines(vtune, sub_en=True):
             f"vsub sub_en 0 {enable}", f"vvt vtune 0 {vtune:.6f}"]
 
 
-def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2"):
+def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2", feedthrough=False):
     """Gm of one unit transconductor against vtune, with its cmfb, outputs held at vcm2 (a bench copy).
 
     Gm = (i(outp) - i(outn)) / (v(inp) - v(inn)) with currents into the outputs, from a small-signal
-    analysis at each vtune (inputs at cm_node + cm_offset, 1 V differential AC).
+    analysis at each vtune (inputs at cm_node + cm_offset, 1 V differential AC). With feedthrough, also
+    the capacitance that couples the inputs to the outputs alongside Gm, Im(i) / w: returns (gm, cf).
     """
     lines = ["* unit Gm against vtune", corner.preamble(), bias_block({"ib_replica"}),
              *unit_lines(0.8, sub_en),
@@ -76,12 +77,18 @@ def unit_gm(corner, vtunes, sub_en=True, cm_offset=0.0, cm_node="vcm2"):
         lines += [f"alter vvt = {vtune:.6f}", "ac lin 1 1k 1k",
                   "let gm = real(i(vop) - i(von))",
                   f'echo "gm_{k} = $&gm"']
+        if feedthrough:
+            lines += ["let cf = imag(i(vop) - i(von)) / (2 * pi * 1e3)", f'echo "cf_{k} = $&cf"']
     lines += [".endc", ".end"]
     name = ("unit_gm" if sub_en else "unit_gm_off") + (f"_cm{cm_offset * 1e3:+.0f}mv" if cm_offset else "")
     name += "" if cm_node == "vcm2" else f"_{cm_node}"
     log = ngspice.run("\n".join(lines), corner.folder, name)
     found = ngspice.values(log, *(f"gm_{k}" for k in range(len(vtunes))))
-    return np.array([found[f"gm_{k}"] for k in range(len(vtunes))])
+    gm = np.array([found[f"gm_{k}"] for k in range(len(vtunes))])
+    if not feedthrough:
+        return gm
+    found = ngspice.values(log, *(f"cf_{k}" for k in range(len(vtunes))))
+    return gm, np.array([found[f"cf_{k}"] for k in range(len(vtunes))])
 
 
 def dac_transfer(corner):
