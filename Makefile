@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots check test sar-test signoff pending crossings clean
+.PHONY: setup rtl layout extracted layout-png rule-check channel channel-load gm-ratio-known plots plot-channel hd3-sweep enc-sweep plot-model check test sar-test signoff pending crossings clean
 
 setup: $(BUILD)/.setup
 
@@ -95,13 +95,76 @@ crossings: setup rtl extracted
 	    --out $(BUILD)/crossings/$$corner 2>&1 | tee $(BUILD)/crossings/$$corner.log; done
 	$(PYTHON) -m lugsail.crossings $(BUILD)/crossings > $(BUILD)/crossings/tables.md
 
-# doc/channel.png from the channel at the four corners, run side by side (about 20 minutes)
+# The datasheet's plots (doc/*.png) from runs outside CI. Each sweep runs on PLOT_JOBS cores into
+# build/plots/NAME/ with its log beside it, and its table (build/plots/NAME.csv) is written only when every
+# run gave its figures; signoff sim exits 1 on a missed row as well as on a failed run, so its status is
+# not the test. The model's tp against code is drawn once the model bench is in signoff/lugsail.toml.
+PLOTS := $(BUILD)/plots
 PLOT_CORNERS := tt ss_hot ff_cold ss_cold
-plots: setup rtl extracted
-	for corner in $(PLOT_CORNERS); do \
-	  $(SIGNOFF) sim signoff/lugsail.toml channel --corner $$corner --out $(BUILD)/plots/$$corner > $(BUILD)/plots-$$corner.log 2>&1 & \
-	done; wait
-	$(PYTHON) doc/plot_channel.py $(foreach corner,$(PLOT_CORNERS),$(BUILD)/plots/$(corner)/spec/channel/$(corner)) doc/channel.png
+PLOT_JOBS ?= 2
+HD3_VPP ?= 0.1,0.2,0.3,0.4,0.5
+ENC_TEMPS ?= 0,15,25,40,55,70,85
+PLOT_SOURCES := signoff/lugsail.toml $(wildcard spice/*.sp benches/*.py benches/*.sp benches/*.inc lugsail/*.py) \
+  $(LAYOUTS:%=$(BUILD)/extracted/%.spice) $(BUILD)/.setup
+empty :=
+comma := ,
+MODEL_BENCH := $(shell grep -q '^name = "model"' signoff/lugsail.toml && echo yes)
+PLOT_PNGS := doc/channel.png doc/pulses.png doc/calibration.png doc/hd3_amplitude.png doc/enc_temperature.png \
+  $(if $(MODEL_BENCH),doc/tp_code.png)
+
+plots: $(PLOT_PNGS) layout-png
+	$(if $(MODEL_BENCH),,@echo "plots: the model bench is not in signoff/lugsail.toml yet, so doc/tp_code.png is not drawn")
+
+plot-channel: $(PLOTS)/channel.csv
+hd3-sweep: $(PLOTS)/hd3.csv
+enc-sweep: $(PLOTS)/enc.csv
+plot-model: $(PLOTS)/tp_code.csv
+
+# The channel at the four corners (30 to 45 minutes a corner on one core)
+$(PLOTS)/channel.csv: $(PLOT_SOURCES) rtl/sar.sv $(BUILD)/sar.vvp
+	mkdir -p $(PLOTS)
+	-$(SIGNOFF) sim signoff/lugsail.toml channel --corner $(subst $(empty) $(empty),$(comma),$(PLOT_CORNERS)) \
+	  -j $(PLOT_JOBS) --out $(PLOTS)/channel > $(PLOTS)/channel.log 2>&1
+	$(PYTHON) doc/plots.py channel-table $(PLOT_CORNERS:%=$(PLOTS)/channel/spec/channel/%) $@
+
+# gm_hd3 at tt against amplitude, the subthreshold pair on and off (vtune retuned for each)
+$(PLOTS)/hd3.csv: $(PLOT_SOURCES)
+	mkdir -p $(PLOTS)
+	-$(SIGNOFF) sim signoff/lugsail.toml gm_hd3 --corner tt --at vpp=$(HD3_VPP) --at sub_en=0,1 \
+	  -j $(PLOT_JOBS) --out $(PLOTS)/hd3 > $(PLOTS)/hd3.log 2>&1
+	$(PYTHON) doc/plots.py hd3-table $(PLOTS)/hd3/spec/gm_hd3 $@
+
+# enc at tt against temperature (the diode's leakage follows it)
+$(PLOTS)/enc.csv: $(PLOT_SOURCES)
+	mkdir -p $(PLOTS)
+	-$(SIGNOFF) sim signoff/lugsail.toml enc --corner tt --at temp=$(ENC_TEMPS) \
+	  -j $(PLOT_JOBS) --out $(PLOTS)/enc > $(PLOTS)/enc.log 2>&1
+	$(PYTHON) doc/plots.py enc-table $(PLOTS)/enc/spec/enc $@
+
+# The model bench at the four corners, each into its own folder
+$(PLOTS)/tp_code.csv: $(PLOT_SOURCES)
+	mkdir -p $(PLOTS)
+	-printf '%s\n' $(PLOT_CORNERS) | xargs -P $(PLOT_JOBS) -I CORNER sh -c \
+	  '$(SIGNOFF) sim signoff/lugsail.toml model --corner CORNER --out $(PLOTS)/model-CORNER > $(PLOTS)/model-CORNER.log 2>&1'
+	$(PYTHON) doc/plots.py tp-code-table $(PLOT_CORNERS:%=$(PLOTS)/model-%/spec/model/%) $@
+
+doc/channel.png: $(PLOTS)/channel.csv doc/plot_channel.py
+	$(PYTHON) doc/plot_channel.py $(PLOT_CORNERS:%=$(PLOTS)/channel/spec/channel/%) $@
+
+doc/pulses.png: $(PLOTS)/channel.csv doc/plots.py
+	$(PYTHON) doc/plots.py pulses $(PLOTS)/channel/spec/channel/tt $@
+
+doc/calibration.png: $(PLOTS)/channel.csv doc/plots.py
+	$(PYTHON) doc/plots.py calibration $(PLOTS)/channel/spec/channel/tt $@
+
+doc/hd3_amplitude.png: $(PLOTS)/hd3.csv doc/plots.py
+	$(PYTHON) doc/plots.py hd3 $< $@
+
+doc/enc_temperature.png: $(PLOTS)/enc.csv doc/plots.py
+	$(PYTHON) doc/plots.py enc $< $@
+
+doc/tp_code.png: $(PLOTS)/tp_code.csv doc/plots.py
+	$(PYTHON) doc/plots.py tp-code $< $@
 
 pending:
 	@echo "Pending (signoff/pending):"

@@ -4,6 +4,7 @@
 the output current difference analysed by a coherent FFT over the last four periods.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -16,14 +17,14 @@ F0 = 1e6
 AMPLITUDE = 0.2          # V peak, differential: 0.4 Vpp
 
 
-def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran"):
-    """HD3 in dBc of the unit's output current at this vtune."""
+def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE):
+    """HD3 in dBc of the unit's output current at this vtune, for a differential peak amplitude in V."""
     deck = "\n".join([
         "* unit HD3", corner.preamble(), tuning.bias_block({"ib_replica"}),
         *tuning.unit_lines(vtune, sub_en),
         "vop outp hold2 0", "von outn hold2 0",
-        f"vip inp hold2 dc 0 sin(0 {AMPLITUDE / 2} {F0:g})",
-        f"vin inn hold2 dc 0 sin(0 {-AMPLITUDE / 2} {F0:g})",
+        f"vip inp hold2 dc 0 sin(0 {amplitude / 2:g} {F0:g})",
+        f"vin inn hold2 dc 0 sin(0 {-amplitude / 2:g} {F0:g})",
         ngspice.OPTIONS,
         ".save i(vop) i(von)",
         ".control", f"tran 2n {6 / F0:g} 0 2n",
@@ -36,9 +37,23 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran"):
 
 def main():
     corner = ngspice.Corner()
-    vtune = tuning.target_vtune(corner, VTUNE_WINDOW)
-    print(f"hd3_dbc = {hd3(corner, vtune):.2f}")
+
+    # the amplitude sweep's parameters (make hd3-sweep: --at vpp=...,sub_en=...)
+    vpp = os.environ.get("SIGNOFF_VPP")
+    amplitude = float(vpp) / 2 if vpp else AMPLITUDE
+    if not 0 < amplitude < 0.5:
+        raise ngspice.SimulationError(f"vpp = {vpp}: expected 0 to 1 V")
+    level = float(os.environ.get("SIGNOFF_SUB_EN", "1"))
+    if level not in (0.0, 1.0):
+        raise ngspice.SimulationError(f"sub_en = {level:g}: expected 0 or 1")
+    sub_en = level == 1.0
+
+    vtune = tuning.target_vtune(corner, VTUNE_WINDOW, sub_en=sub_en)
+    print(f"hd3_dbc = {hd3(corner, vtune, sub_en=sub_en, amplitude=amplitude):.2f}")
     print(f"hd3_vtune_v = {vtune:.4f}")
+    if vpp or "SIGNOFF_SUB_EN" in os.environ:
+        print(f"hd3_vpp = {2 * amplitude:.3f}")
+        print(f"hd3_sub_en = {int(sub_en)}")
     return 0
 
 

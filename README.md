@@ -8,6 +8,8 @@ start-up calibration: a replica of the shaper's unit transconductor integrates a
 of the shaper's second node, a StrongARM comparator reads it, and a successive-approximation search in
 SystemVerilog sets a 6-bit DAC on the shaper's tuning voltage vtune.
 
+The pins, operating conditions, results and plots are in the datasheet, [doc/datasheet.md](doc/datasheet.md).
+
 ## Block diagram
 
 ```
@@ -96,7 +98,8 @@ within 1.4% (doc/failures.md, the drawn blocks in the channel).
 ![The channel at tt: output and code against time; peaking time against charge at the four corners](doc/channel.png)
 
 doc/channel.png is drawn by doc/plot_channel.py (`make plots`) from the four channel runs of the table
-(schematic).
+(extracted). The datasheet (doc/datasheet.md) has the pins, the operating conditions, these results with
+the sweeps of HD3 against amplitude and ENC against temperature, and the plots that doc/plots.py draws.
 
 The crossings of the range (fast NMOS hot at 1.08 V, ss and ff against the passives' corners, sf and
 fs hot and cold) are in doc/crossings.md, from `make crossings` (schematic): HD3 at 85 C with fast
@@ -105,7 +108,7 @@ CSA's headroom hot at 1.08 V are missed there and listed in signoff/pending.
 
 Interface condition at outp and outn: the peak detector and its routing load each side with 100 fF
 nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench uses the nominal.
-`make channel-load` runs the channel at tt at both ends: at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
+`make channel-load` runs the channel at tt at both ends (schematic): at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
 
 Where the channel stands: with both blocks extracted, the search calibrates at every corner within its
 62 cycles and power at tt is 0.671 mW, but the peaking time is up to 6.5% long at 2 fC (ss_hot) and grows
@@ -193,7 +196,10 @@ Outside CI:
     make channel-load    # the channel at tt with the peak detector's load at 50 and at 150 fF a side
     make gm-ratio-known  # the gm_ratio bench's known answer alone (Cr scaled by 1.05)
     make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
-    make plots           # the channel at the four corners side by side, then doc/channel.png
+    make plots           # the datasheet's plots: the channel at the four corners, the sweeps below,
+                         # then doc/*.png (PLOT_JOBS=2 runs at once; 30 to 45 minutes a channel corner)
+    make hd3-sweep       # gm_hd3 at tt against amplitude, sub_en high and low (build/plots/hd3.csv)
+    make enc-sweep       # enc at tt from 0 to 85 C (build/plots/enc.csv)
     make pending         # the pending list
     make rule-check      # LU.b and the wide-metal spacing rules on build/layout/*.gds (lugsail/rules.py)
 
@@ -210,6 +216,6 @@ Outside CI:
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
 - layout/: the drawn blocks' Magic scripts (transconductor.tcl), finish_gds.py (the layers Magic leaves
   out of IHP's GDS) and render.py (doc/*_layout.png)
-- doc/: design_review.rst (the review table), failures.md (design failures and attempts at missed
-  limits), crossings.md (the crossings run), channel.png and its generator plot_channel.py,
-  transconductor_layout.png
+- doc/: datasheet.md, design_review.rst (the review table), failures.md (design failures and attempts at
+  missed limits), crossings.md (the crossings run), the plots (channel.png from plot_channel.py, the
+  others from plots.py) and the layout pictures

@@ -1,0 +1,227 @@
+# lugsail-shaper datasheet
+
+lugsail-shaper is the analog channel of a wearable X-ray dosimeter in IHP SG13G2 (1.2 V sg13_lv devices,
+cap_cmim, rppd). A charge-sensitive amplifier (CSA) with a MIM feedback capacitor and a long-channel PMOS
+reset takes the charge of a silicon PIN diode, and a differential gm-C biquad shapes it into a pulse with
+a 1.0 us peaking time for the chip's peak detector. The shaper's Gm, and so the peaking time, is set at
+start-up by the channel itself: a replica of the shaper's unit transconductor integrates a reference onto
+a copy of the shaper's second node, a StrongARM comparator reads the result, and a successive-approximation
+search (rtl/sar.sv) sets the 6-bit rppd string DAC that drives the tuning voltage vtune. Each unit
+transconductor is a triode pair on vtune whose third-order term is cancelled by a subthreshold pair, which
+sub_en switches on.
+
+```
+          vdd   iref 10uA   clk 2MHz  rst_n cal_en               sub_en
+           |        |           |        |    |                    |
+  diode  +-------+  |     +----------------------------------+     |
+  3 pF --| csa   |--(pzp,pzn: 32 x Iin)--> shaper -----------------> outp/outn --> peak detector
+  in     | Cf,Mf |  |     | node 1: C1 7.2 pF, CM vcm1 0.38 V |     (100 fF +-50 fF a side)
+         | Mz,Cz |  |     |   class-AB CM sink, off at rest   |
+         +--servo+  |     | node 2: C2 4.8 pF, CM vcm2 0.40 V |
+                    |     | units G12 = 1, G21 = 6, G22 = 4;  |
+                    |     | a cmfb on each node pair          |
+                    |     +------------- vtune ---------------+
+   bias <-----------+                      ^
+   (currents, vref,         tune_dac ------+------ replica: 2 chopped units      comparator:
+    vcm1, vcm2, vdref,      64-tap graded          integrate dVref onto Cr   --> sampled input,
+    dVref, Vth)             rppd string,           (node 2's MIMs, 8 output       preamp,
+                            buffer x2              and 5 input dummy units)       StrongARM, SR
+                               ^                                                      |
+                               +------------- code[5:0] ---- sar (SystemVerilog, <----+
+                                                              d_cosim in the bench)
+```
+
+In normal operation the supply and iref come up, rst_n is released, and a rising cal_en starts the
+search. It tries each bit from the top in 10 clock cycles (reset, integration in two chopped halves,
+decision) and raises done after 62 cycles, 31 us at 2 MHz. With done high the replica and comparator are
+switched off, and the code holds until the next rising cal_en. The channel then converts each charge into
+a pulse of about 4.5 mV/fC differential.
+
+## Pins
+
+The subcircuit is `channel` in spice/channel.sp. Logic inputs enter through the kit's sg13g2_buf_1 and
+logic outputs leave through it, so they are CMOS levels between vss and vdd.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | the channel's one supply |
+| vss | supply | 0 V | ground and substrate |
+| in | analog input | about 0.27 V at rest (set by the CSA's loop) | CSA input, to the diode's cathode; charge is drawn from it |
+| outp, outn | analog output | common mode about 0.41 V at rest; differential pulse, 180 mV at 40 fC (tt) | shaped pulse to the peak detector, which loads each side with 100 fF +-50 fF |
+| iref | analog input | 10 uA into the pin | reference current for every bias of the channel |
+| clk | logic input | 2 MHz | clock of the search (the channel bench stops it once done is high, and the idle power is measured so) |
+| rst_n | logic input | low resets | resets the search to code 32, with done low |
+| cal_en | logic input | rising edge starts | starts a search; taken low during a search it aborts it and keeps the last complete result; done falls with it |
+| sub_en | logic input | high enables | enables the subthreshold pair of every unit transconductor (shaper and replica) |
+| done | logic output | high when valid | high once a search has set the code; the replica and comparator are off while it is high |
+| code5 to code0 | logic output | binary, code5 the MSB | the DAC code in use (32 in reset) |
+
+## Operating conditions
+
+| condition | range | note |
+|---|---|---|
+| supply vdd | 1.08 to 1.32 V, 1.2 V typical | |
+| temperature | 0 to 85 C, 25 C typical | |
+| reference current | 10 uA | the benches feed it through 10 MOhm and 0.5 pF |
+| clock | 2 MHz, 2 ns edges | |
+| input charge | 0 to 40 fC a pulse | test charges of 2, 8, 16, 24, 32 and 40 fC, 25 us apart |
+| detector | 3 pF, leakage 20 pA at 25 C doubling every 8 C | a reverse-biased junction in the benches, so that its shot noise appears in .noise |
+| load | 100 fF a side nominal, 50 to 150 fF | the replica carries the nominal's copy |
+
+The sign-off corners (signoff/lugsail.limits.toml) are:
+
+| corner | process | vdd | temperature | rppd, MIM, HBT |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 25 C | typical |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ff_cold | ff | 1.32 V | 0 C | bcs |
+| ss_cold | ss | 1.08 V | 0 C | wcs |
+
+The crossings of these ranges that the corners leave out (fast and hot at low supply, passives against
+transistors) were run once with each block's shortest bench and are in doc/crossings.md.
+
+## Results
+
+Unless a row says otherwise, every figure is from `make check`'s `signoff run signoff/lugsail.toml` on a
+clean clone of the last CI rehearsal on this machine. "Extracted" means the unit transconductor and the
+cmfb are simulated as Magic's capacitance extraction with their parallel fingers merged (`make
+extracted`), with the rest of the circuit on its schematic. "Schematic" means that the bench holds no drawn
+block. No figure comes from the model yet. Missed figures are in bold, and the limits are the
+specification's ("Binding rows") unless marked "ours".
+
+| figure | limit | tt | ss_hot | ff_cold | ss_cold | run, source |
+|---|---|---|---|---|---|---|
+| code after calibration | - | 33 | 62 | 13 | 38 | channel, extracted |
+| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.013 to 1.053 us** | **1.065 to 1.132 us** | **1.036 to 1.128 us** | **0.991 to 1.368 us** | channel, extracted |
+| peaking time at the reset code 32, 20 fC, before calibration | reported | 1.042 us | 1.576 us | 0.816 us | 1.269 us | channel, extracted |
+| calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel, extracted |
+| INL, 0 to 40 fC | <= 1% of full scale | 0.10% | **1.33%** | 0.10% | **1.14%** | channel, extracted |
+| gain | reported, near 5 mV/fC | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel, extracted |
+| residual 25 us after 40 fC | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel, extracted |
+| power, idle after calibration | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel, extracted |
+| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc (stretch -50) | -50.95 dBc | -48.25 dBc | -48.21 dBc | -43.94 dBc | gm_hd3, extracted |
+| HD3 with the subthreshold pair off less on, Gm matched | >= 10 dB at tt | **-0.91 dB** (Gm matched 0.014%) | | | | gm_compensation, extracted |
+| ENC with the diode | <= 400 e at tt and ss_hot (stretch 250 at tt) | 254.1 e | **479.1 e** | | | enc, extracted, from .noise |
+| ENC parts: CSA, parallel, shaper, other | reported | 129.0, 129.7, 169.1, 49.7 e | 173.3, 395.2, 182.8, 99.5 e | | | enc, extracted, the same .noise run |
+| CSA loop phase margin | >= 55 deg | 81.0 deg | 84.6 deg | 81.2 deg | 80.2 deg | csa_loop, schematic |
+| common-mode loops, the lowest of four | >= 50 deg | 66.7 deg | 79.3 deg | 61.3 deg | 88.0 deg | cmfb_loop, extracted |
+| bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup, extracted |
+| replica-to-shaper Gm ratio error, 30 samples | reported | sigma 0.84% (mean -2.80%) | | | | gm_ratio, extracted, mismatch |
+| comparator offset, 30 samples | reported | sigma 0.86 mV | | | | cmp_offset, schematic, mismatch |
+| calibrated peaking time under mismatch (peaking_time_mismatch) | 0.95 to 1.05 us | pending | | | | model_mismatch, model |
+| model against transistors, tp over DAC codes (model_agreement) | <= 3% | pending | | | | model, model and extracted |
+| full-range linearity over a long record (model_inl) | reported | pending | | | | model, model |
+| calibration error over a long record (model_calibration) | reported | pending | | | | model, model |
+| search's self-checking bench (logic_bench) | 0 failures | pending | | | | sar_bench |
+| reset test, unknown outputs (logic_reset) | 0 | pending | | | | sar_reset, Icarus |
+| setup and hold slack, 5% derate (logic_setup, logic_hold) | >= 0 ns | pending | | | | sar_flow, OpenROAD |
+| violations after routing (logic_routing) | 0 | pending | | | | sar_flow, OpenROAD |
+
+Our own rows (signoff/lugsail.toml) hold the servo, DAC buffer and shaper loops at 45 degrees or more
+(68.2 degrees or more at every corner), the CSA's headroom, the unit's noise factor, its Gm against common
+mode and its tuning range; the README's results table gives each of them at every corner. Of these, the
+unit's noise factor at 30 kHz (5.82 at tt against 5), its Gm against input common mode (1.41%/100 mV at tt
+against 0.5), its Gm 0.1 us after a common-mode step (19.2% at tt against 0.5) and the largest tune step
+(1.84% at ss_cold against 1.8) are missed.
+
+The peak detector's load moves the peaking time at tt by about +-0.6% (`make channel-load`, on the
+schematic before the blocks were drawn: 1.011 to 1.052 us at 50 fF a side, 1.024 to 1.064 us at 150 fF,
+code 31 at both), which calibration does not see because the replica carries the nominal load.
+
+### Sweeps
+
+These are make targets outside CI, at tt process and supply, with the transconductor and cmfb extracted.
+
+HD3 of one unit at 1 MHz against the differential amplitude (`make hd3-sweep`: `signoff sim
+signoff/lugsail.toml gm_hd3 --corner tt --at vpp=0.1,0.2,0.3,0.4,0.5 --at sub_en=0,1`). Each state has
+its own vtune at the calibration target (0.7097 V with the pair on, 0.7219 V off), as in gm_compensation.
+
+| Vpp | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 |
+|---|---|---|---|---|---|
+| sub_en high (dBc) | -77.21 | -64.86 | -57.20 | -50.95 | -43.73 |
+| sub_en low (dBc) | -79.57 | -67.03 | -58.94 | -51.86 | -42.65 |
+
+The pair on is 0.9 to 2.4 dB worse than off up to 0.4 Vpp and 1.1 dB better at 0.5 Vpp, so the
+compensation row's 10 dB is far off at every amplitude, not only at 0.4 Vpp.
+
+ENC against temperature (`make enc-sweep`: `signoff sim signoff/lugsail.toml enc --corner tt --at
+temp=0,15,25,40,55,70,85`). The diode's leakage follows the temperature, and each run calibrates its own
+code (21 at 0 C to 44 at 85 C).
+
+| temperature (C) | 0 | 15 | 25 | 40 | 55 | 70 | 85 |
+|---|---|---|---|---|---|---|---|
+| ENC (e) | 249.3 | 251.4 | 254.1 | 262.4 | 282.7 | 337.0 | 488.7 |
+| CSA (e) | 122.8 | 126.6 | 129.0 | 133.1 | 138.3 | 148.5 | 186.9 |
+| parallel (e) | 123.7 | 127.0 | 129.7 | 140.4 | 169.3 | 241.4 | 407.4 |
+| shaper (e) | 172.3 | 169.5 | 169.1 | 169.3 | 170.3 | 170.7 | 170.2 |
+| other (e) | 45.6 | 47.9 | 49.7 | 52.5 | 55.9 | 64.1 | 94.6 |
+
+The parallel noise (the diode's leakage and the reset device Mf, which gives twice the 2qI of the current
+it carries) grows from 130 e at 25 C to 407 e at 85 C. At tt process and 85 C the total is 488.7 e,
+above the 400 e limit and higher than at ss_hot. The specification judges ENC at typical and at slow and
+85 C only, so this is no row of its own, but it has the same cause as the miss at ss_hot.
+
+## Plots
+
+![Output and code against time at tt; peaking time against charge at the four corners](channel.png)
+
+doc/channel.png: the channel runs at the four corners of the results table (extracted).
+
+![Each test charge's pulse at tt after calibration, from its start; and near the peak, each over its own peak](pulses.png)
+
+doc/pulses.png: the channel run at tt of the results table (extracted). The peak moves later with the
+charge, from 1.013 us at 2 fC to 1.053 us at 40 fC.
+
+![The search at tt: trial code and the replica's held difference at each decision](calibration.png)
+
+doc/calibration.png: the same run. The trial codes are 32, 48, 40, 36, 34 and 33, with held differences
+of -2.75, 41.0, 18.3, 7.54, 2.33 and -0.23 mV; every answer agrees with the sign of the held difference,
+and the result is 33 after 62 cycles (enable at 28.0 us, done at 59.0 us).
+
+![HD3 of one unit against amplitude, sub_en high and low](hd3_amplitude.png)
+
+doc/hd3_amplitude.png: `make hd3-sweep` (extracted).
+
+![ENC against temperature with its parts](enc_temperature.png)
+
+doc/enc_temperature.png: `make enc-sweep` (extracted, an estimate from .noise).
+
+The peaking time against DAC code at the four corners, from the model and from the transistors
+(doc/tp_code.png), is pending: `make plots` draws it once the model bench is in signoff/lugsail.toml.
+
+![The unit transconductor's layout, 141.0 x 209.8 um](transconductor_layout.png)
+
+![The cmfb's layout, 202.4 x 67.9 um](cmfb_layout.png)
+
+The layouts are drawn by `make layout-png` from `make layout`. `make plots` draws every plot above; its
+channel runs take 30 to 45 minutes a corner on one core, and PLOT_JOBS (2 unless set) sets how many run at
+once.
+
+## Open items
+
+These are the rows of signoff/pending. Until every binding row is met, or shown out of reach by analysis
+and three recorded attempts, no release is cut. The attempts and analyses are in doc/failures.md.
+
+- Peaking time after calibration is missed at every corner (1.013 to 1.053 us at tt, up to 1.368 us at
+  ss_cold at 40 fC). It is slow at 2 fC from the replica's tracking of node 2, and it grows with the charge
+  because node 1's common-mode step lowers the unit's Gm.
+- INL is missed at ss_hot (1.33%) and ss_cold (1.14%), for the same cause as the peaking time.
+- The subthreshold pair takes HD3 0.91 dB the wrong way at tt instead of improving it by 10 dB. It was
+  sized for a slower drain loop and is not retuned yet.
+- ENC is 479.1 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.
+- The channel model is not built, so peaking_time_mismatch, model_agreement, model_inl and
+  model_calibration are not measured, and the tp-against-code plot is not drawn.
+- The search's self-checking bench, its Icarus reset test and its OpenROAD run are not built
+  (logic_bench, logic_reset, logic_setup, logic_hold, logic_routing). The directed Icarus bench
+  tb/sar_tb.sv runs in `make check`.
+- The first planted circuit fault that moves a figure of the model, and the planted logic fault, are not
+  built.
+- Our own rows missed: the unit's noise factor at 30 kHz (5.82 at tt, 5.55 at ss_hot), its Gm against
+  input common mode, its Gm after a common-mode step, and the largest tune step at ss_cold (1.837%).
+- At the crossings: HD3 is -39.37 dBc at x_ff_hot_low and -40.94 at x_fs_hot_low against -43; the tune
+  window misses the Gm target at x_ff_wcs and leaves 1.6% at x_ss_bcs against 5%; the CSA's headroom is
+  0.1918 to 0.1925 V against 0.2 V hot at 1.08 V with fast NMOS.
+- The peak detector's load tolerance moves the peaking time by about +-0.6%, which calibration does not
+  see.
+- A loop bench of the unit's drain regulation and triode-drain common-mode loop at every corner is not
+  written.
