@@ -123,7 +123,7 @@ crossings: setup rtl extracted
 # The datasheet's plots (doc/*.png) from runs outside CI. Each sweep runs on PLOT_JOBS cores into
 # build/plots/NAME/ with its log beside it, and its table (build/plots/NAME.csv) is written only when every
 # run gave its figures; signoff sim exits 1 on a missed row as well as on a failed run, so its status is
-# not the test. The model's tp against code is drawn once the model bench is in signoff/lugsail.toml.
+# not the test.
 PLOTS := $(BUILD)/plots
 PLOT_CORNERS := tt ss_hot ff_cold ss_cold
 PLOT_JOBS ?= 2
@@ -133,12 +133,10 @@ PLOT_SOURCES := signoff/lugsail.toml $(wildcard spice/*.sp benches/*.py benches/
   $(LAYOUTS:%=$(BUILD)/extracted/%.spice) $(BUILD)/.setup
 empty :=
 comma := ,
-MODEL_BENCH := $(shell grep -q '^name = "model"' signoff/lugsail.toml && echo yes)
 PLOT_PNGS := doc/channel.png doc/pulses.png doc/calibration.png doc/hd3_amplitude.png doc/enc_temperature.png \
-  $(if $(MODEL_BENCH),doc/tp_code.png)
+  doc/tp_code.png
 
 plots: $(PLOT_PNGS) layout-png
-	$(if $(MODEL_BENCH),,@echo "plots: the model bench is not in signoff/lugsail.toml yet, so doc/tp_code.png is not drawn")
 
 plot-channel: $(PLOTS)/channel.csv
 hd3-sweep: $(PLOTS)/hd3.csv

@@ -46,9 +46,9 @@ xdut vdd 0 inp inn vcm sample clk outp outn ib comparator
 set num_threads=1
 let tper = 1u
 let nstb = 250
-* 1 ns output grid for the decisions below; steps up to 10 ns between the edges (the same offset to
-* 0.01 uV as 1 ns steps at tt, in a third of the time)
-tran 1n 250u 0 10n
+* 1 ns output grid for the decisions below; steps up to 2 ns between the edges (every offset of the
+* 30 samples within 0.01 mV of 1 ns steps, in about half the time)
+tran 1n 250u 0 2n
 set tranplot = $curplot
 * decisions and inputs on a 1 ns grid (the strobe's edges are at known times)
 linearize v(outp) v(inp) v(inn) v(clk)

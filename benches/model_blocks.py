@@ -24,6 +24,7 @@ SOURCE_R = 1e3
 STEP_AT = 0.3e-6
 RECORD = 3.8e-6
 CLOCK = 500e-9              # the search's clock
+REST_DRIFT = 0.1e-3         # V: the two runs' largest difference before the step
 
 
 def bits(corner, code):
@@ -39,6 +40,63 @@ def gm_against_code(corner, vcm1=True):
     if np.any(np.diff(gm2) <= 0):
         raise ngspice.SimulationError("the unit's Gm does not rise with the DAC code")
     return vtunes, gm2, cf2, gm1, cf1
+
+
+LEVEL_CODES = (0, 16, 32, 48, 63)
+
+
+def shaper_levels(corner, codes=LEVEL_CODES):
+    """The shaper's own operating point with the tune DAC at each of these codes, from a 20 us
+    transient: {code: (node 1's common mode, node 2's, ctl1, ctl2)}, V. Its nodes sit off vcm1 and vcm2
+    by what their common-mode loops leave (tens of mV at the corners' ends), and its units with them."""
+    lines = [f"* shaper levels", corner.preamble("spice/shaper.sp"),
+             tuning.bias_block({"ib_shaper", "ib_dac"}),
+             "xdac vdd 0 d0 d1 d2 d3 d4 d5 vtune ib_dac tune_dac", *bits(corner, 0),
+             "vsub sub_en 0 {vdd}",
+             "xshaper vdd 0 n1p n1n outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper",
+             f"xcz n1p czin cap_cmim {CZ}", "vs czin 0 0.58",
+             f"cloadp outp 0 {CLOAD:g}", f"cloadn outn 0 {CLOAD:g}",
+             ngspice.OPTIONS, ".control", "optran 0 0 0 100n 20u 0"]
+    for code in codes:
+        lines += [f"alter vd{bit} = {corner.vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        lines += ["op", "let n1 = (v(n1p) + v(n1n)) / 2", "let n2 = (v(outp) + v(outn)) / 2",
+                  f'echo "n1_{code} = $&n1"', f'echo "n2_{code} = $&n2"',
+                  f'echo "ctl1_{code} = $&v(xshaper.ctl1)"', f'echo "ctl2_{code} = $&v(xshaper.ctl2)"']
+    lines += [".endc", ".end"]
+    text = ngspice.run("\n".join(lines), corner.folder, "shaper_levels", minutes=20)
+    names = [f"{kind}_{code}" for code in codes for kind in ("n1", "n2", "ctl1", "ctl2")]
+    found = ngspice.values(text, *names)
+    return {code: tuple(found[f"{kind}_{code}"] for kind in ("n1", "n2", "ctl1", "ctl2")) for code in codes}
+
+
+def levels_at_every_code(levels):
+    """The measured levels interpolated over the 64 codes: four arrays (n1, n2, ctl1, ctl2)."""
+    codes = sorted(levels)
+    return [np.interp(np.arange(64), codes, [levels[code][k] for code in codes]) for k in range(4)]
+
+
+def unit_gm_at_levels(corner, vtunes, inputs, outputs, cmc, name):
+    """A unit's Gm and input-to-output capacitance at each vtune with its inputs, outputs and cmc held
+    where the shaper holds them (arrays over the codes): (gm, cf). Its cmfb is kept for its share of the
+    bias current, its control output left on a node of its own."""
+    lines = [f"* unit Gm at the shaper's levels", corner.preamble(), tuning.bias_block({"ib_replica"}),
+             "xgm vdd 0 inp inn outp outn vtune cmc sub_en ib_replica vdref transconductor",
+             "xcm vdd 0 outp outn vcm2 ctl_spare ib_replica cmfb", "rspare ctl_spare 0 1meg",
+             "vsub sub_en 0 {vdd}", "vvt vtune 0 0.8", "vcmc cmc 0 0.2",
+             "vop outp 0 0.4", "von outn 0 0.4", "vicm icm 0 0.4",
+             "vip inp icm dc 0 ac 0.5", "vin inn icm dc 0 ac -0.5", ngspice.OPTIONS, ".control"]
+    for k, vtune in enumerate(vtunes):
+        lines += [f"alter vvt = {vtune:.6f}", f"alter vcmc = {cmc[k]:.6f}", f"alter vop = {outputs[k]:.6f}",
+                  f"alter von = {outputs[k]:.6f}", f"alter vicm = {inputs[k]:.6f}", "ac lin 1 1k 1k",
+                  "let g = i(vop) - i(von)", "let gr = real(g)", "let cf = imag(g) / (2 * pi * 1e3)",
+                  f'echo "gm_{k} = $&gr"', f'echo "cf_{k} = $&cf"']
+    lines += [".endc", ".end"]
+    text = ngspice.run("\n".join(lines), corner.folder, name)
+    found = ngspice.values(text, *(f"{kind}_{k}" for k in range(len(vtunes)) for kind in ("gm", "cf")))
+    gm = np.array([found[f"gm_{k}"] for k in range(len(vtunes))])
+    if np.any(gm <= 0):
+        raise ngspice.SimulationError(f"{name}: a unit's Gm at the shaper's levels is not positive")
+    return gm, np.array([found[f"cf_{k}"] for k in range(len(vtunes))])
 
 
 def output_conductance(corner, vtune, level):
@@ -120,24 +178,35 @@ def cubic(corner, vtune):
 
 def shaper_tp(corner, code, name):
     """Peaking time of the transistor shaper with the tune DAC at this code, from the CSA's 10 fC step
-    (a source through 1 kOhm into Cz, 10 ns edge), and the peak, V."""
+    (a source through 1 kOhm into Cz, 10 ns edge), and the peak, V: the run with the step less the same
+    run without it, both from the same 20 us transient's operating point, so that what is left of the
+    start's settling cancels (at ss_cold Newton's operating point sat 0.38 V off node 2's rest, and the
+    20 us transient's 4 mV off it)."""
     deck = "\n".join([
         f"* shaper and tune DAC at code {code}", corner.preamble("spice/shaper.sp"),
         tuning.bias_block({"ib_shaper", "ib_dac"}),
         "xdac vdd 0 d0 d1 d2 d3 d4 d5 vtune ib_dac tune_dac", *bits(corner, code),
         "vsub sub_en 0 {vdd}",
         "xshaper vdd 0 n1p n1n outp outn vtune sub_en vcm1 vcm2 ib_shaper vdref shaper",
-        f"xcz n1p czin cap_cmim {CZ}",
-        f"vs czs 0 pwl(0 0.58 {STEP_AT:g} 0.58 {STEP_AT + EDGE:g} {0.58 + STEP:g})",
+        f"xcz n1p czin cap_cmim {CZ}", f".param step={STEP:g}",
+        f"vs czs 0 pwl(0 0.58 {STEP_AT:g} 0.58 {STEP_AT + EDGE:g} {{0.58 + step}})",
         f"rs czs czin {SOURCE_R:g}",
         f"cloadp outp 0 {CLOAD:g}", f"cloadn outn 0 {CLOAD:g}",
         ngspice.OPTIONS, ".save v(outp) v(outn)",
-        ".control", f"tran 2n {STEP_AT + RECORD:g} 0 2n", "let vout = v(outp) - v(outn)",
-        f"wrdata {name}.txt vout", ".endc", ".end"])
+        ".control", "optran 0 0 0 100n 20u 0",
+        f"tran 2n {STEP_AT + RECORD:g} 0 2n", "let vout = v(outp) - v(outn)", f"wrdata {name}.txt vout",
+        "alterparam step = 0", "reset", "optran 0 0 0 100n 20u 0",
+        f"tran 2n {STEP_AT + RECORD:g} 0 2n", "let vrest = v(outp) - v(outn)",
+        f"wrdata {name}_rest.txt vrest", ".endc", ".end"])
     ngspice.run(deck, corner.folder, name, minutes=20)
     time, (vout,) = measure.read_wrdata(corner.folder / f"{name}.txt", 1)
-    base = float(np.interp(STEP_AT, time, vout))
-    return measure.peaking_time(time, vout - base, STEP_AT + EDGE / 2, STEP_AT + RECORD - 0.1e-6)
+    rest_time, (rest,) = measure.read_wrdata(corner.folder / f"{name}_rest.txt", 1)
+    pulse = vout - np.interp(time, rest_time, rest)
+    before = np.abs(pulse[time <= STEP_AT]).max()
+    if before > REST_DRIFT:
+        raise ngspice.SimulationError(f"{name}: the runs with and without the step part by "
+                                      f"{before * 1e3:.2f} mV before it")
+    return measure.peaking_time(time, pulse, STEP_AT + EDGE / 2, STEP_AT + RECORD - 0.1e-6)
 
 
 def replica_held(corner, code, name):
@@ -203,17 +272,11 @@ def comparator_offset(corner):
     return ngspice.values(text, "offset_mv")["offset_mv"]
 
 
-def gm_ratio(corner):
-    """The gm_ratio deck at this corner (and sample): ratio_error_pct."""
-    text = ngspice.run(deck_body(corner, "benches/gm_ratio.sp"), corner.folder, "gm_ratio", minutes=20)
-    return ngspice.values(text, "ratio_error_pct")["ratio_error_pct"]
-
-
 # The gm_ratio deck's replica controls and vtune (reset open, integrating, chop low, vtune_bench) and,
 # for the replica's own transient in the same netlist (the same devices, so the same mismatch draws),
 # the same sources with those levels at time zero and then two bits' sequences as the search runs them,
 # each at its own vtune: reset 1 us, integrate 1.5, hold 0.5 with the chop, integrate 1.5; the held
-# difference is read 0.1 us after each
+# difference is read 80 ns after each
 BIT = 4.7e-6
 HELD_AT = (4.6e-6, 4.6e-6 + BIT)
 
@@ -224,11 +287,11 @@ def ratio_controls(vtunes):
     for k, vtune in enumerate(vtunes):
         t0 = 20e-9 + k * BIT
         rst += [f"{t0:g} 0", f"{t0 + 2e-9:g} {{vdd}}", f"{t0 + 1e-6:g} {{vdd}}", f"{t0 + 1.002e-6:g} 0"]
+        if k == 0:
+            integrate += [f"{t0:g} {{vdd}}", f"{t0 + 2e-9:g} 0"]
         for start, stop in ((1e-6, 2.5e-6), (3e-6, 4.5e-6)):
             integrate += [f"{t0 + start:g} 0", f"{t0 + start + 2e-9:g} {{vdd}}",
                           f"{t0 + stop:g} {{vdd}}", f"{t0 + stop + 2e-9:g} 0"]
-        if k == 0:
-            integrate[1:1] = [f"{t0:g} {{vdd}}", f"{t0 + 2e-9:g} 0"]
         chop += [f"{t0:g} 0", f"{t0 + 2.5e-6:g} 0", f"{t0 + 2.502e-6:g} {{vdd}}", f"{t0 + 4.6e-6:g} {{vdd}}",
                  f"{t0 + 4.602e-6:g} 0"]
         tune += [f"{t0:g} {tune[-1].split()[1]}", f"{t0 + 2e-9:g} {vtune:.6f}"]

@@ -5,7 +5,7 @@ own header (the same netlists, so the same draws as those benches' runs of this 
 
 - the comparator's offset (cmp_offset);
 - the replica-to-shaper ratio error e = k / w0 - 1 (gm_ratio, k = N Gu / Cr of the replica, w0 the
-  shaper's, both at the deck's vtune), with the replica's own k and w0 there;
+  shaper's, both at the deck's vtune), with the replica's own k there;
 - the same replica through one bit's sequence at two codes (in the gm_ratio netlist): its held difference
   against the unit's Gm is the line that calibration searches on.
 
@@ -50,6 +50,7 @@ def main():
     replica = model.Replica(gm2, cr=2 * dvref * T_INT / slope, dvref=dvref, vth=vth, t_int=T_INT,
                             offset=offset)
     code = model.search(replica.crossed)[0]
+    k = ratio["k_rad_s"] * gm2 / float(np.interp(ratio_vtune(corner), vtunes, gm2))
 
     cz = blocks.mim_capacitance(corner, [blocks.CZ], "cz")
     cf = blocks.csa_feedback_capacitance(corner)
@@ -59,8 +60,7 @@ def main():
     source = model.Source(step=CHARGE / cf, edge=blocks.EDGE, resistance=blocks.SOURCE_R)
     tp_model = shaper.peak(code, source)[0]
 
-    gm_at_ratio = float(np.interp(ratio_vtune(corner), vtunes, gm2))
-    w0 = ratio["k_rad_s"] * gm2[code] / gm_at_ratio / (1 + error)
+    w0 = k[code] / (1 + error)
     tp = tp_model * shaper.w0(code) / w0
     print(f"mm_ratio_error_pct = {ratio['ratio_error_pct']:.4f}")
     print(f"mm_cmp_offset_mv = {offset * 1e3:.4f}")

@@ -3,14 +3,15 @@ Design review
 
 This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
 architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
-transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), and the cases that
-the drawn and extracted blocks raised (L1 to L6). Each row gives the failing case, its severity, what the
-design does about it, and the run or test that covers it. Runs are named by bench and corner (``signoff
-sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through benches/channel.py). The figures in
-rows R1 to C3 are from the schematic runs of the second-cut channel, before the transconductor and the
-cmfb were drawn, except where a row names a later one; rows L1 to L6 name their runs and say which figures are extracted. The README's results
-table has the current figures, extracted wherever a bench lists a drawn block. The channel model is not
-built, so no figure here is from the model. "Open" means the row's figure is not met yet and stands in
+transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), the cases that the
+drawn and extracted blocks raised (L1 to L6), the search's sequences worked through its self-checking
+bench (S1 to S6), and the cases that the channel model raised (M1 to M4). Each row gives the failing
+case, its severity, what the design does about it, and the run or test that covers it. Runs are named by
+bench and corner (``signoff sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through
+benches/channel.py). The figures in rows R1 to C3 are from the schematic runs of the second-cut channel,
+before the transconductor and the cmfb were drawn, except where a row names a later one; rows L1 to L6
+and M1 to M4 name their runs and say which figures are extracted or from the model. The README's results
+table has the current figures, extracted wherever a bench lists a drawn block. "Open" means the row's figure is not met yet and stands in
 signoff/pending.
 
 Severity: *serious* breaks a binding row at some corner; *moderate* eats a budget or hides a failure from
@@ -230,3 +231,79 @@ a bench; *minor* makes a figure hard to read.
        CM recovery sets the peaking time, reads 1.368 us against 1.255 (doc/failures.md).
      - lugsail/tests/test_fingers.py (two fingers drawn either way round, in both orders; devices that are
        not parallel; a garbled or missing netlist fails); ``make check``'s run: 46 and 49 minutes on a clean clone
+   * - S1
+     - A second calibration after done (cal_en low, then high again) must start from the top bit and not
+       from the last result, and done must fall with cal_en.
+     - moderate
+     - The search runs from IDLE on every synchronised rising cal_en; done follows cal_en down.
+     - sar_bench (548 Gm/C cases from the channel model's replica, each also re-run after done): 0
+       failures
+   * - S2
+     - An abort (cal_en low) inside any bit must leave the DAC on the last complete result, never on a
+       trial code, and done low.
+     - serious
+     - A result register drives the DAC whenever no search runs; the trial register is loaded only while
+       one does.
+     - sar_bench: aborts at four points of every bit, code and done checked after each; 0 failures
+   * - S3
+     - cal_en held high through a reset: the search must come out of reset at code 32 with rst on and
+       done low, then start one search (the synchroniser sees a rising edge).
+     - moderate
+     - The synchroniser and state reset asynchronously; a search starts on the first synchronised rise.
+     - sar_bench and sar_reset (no output unknown after reset, with the inputs unknown before it and the
+       clock stopped): 0 failures, 0 unknown outputs
+   * - S4
+     - rst_n low in the middle of a search, with cal_en kept high or lowered.
+     - moderate
+     - As S3: code 32 while rst_n is low; a new search after release if cal_en is high, none if it is low.
+     - sar_bench: a reset in the middle of each bit, both ways; 0 failures
+   * - S5
+     - The plan counts 9 x 6 + start and done <= 58 cycles a search; the logic spends 10 cycles a bit
+       (2 clear, 3 integrate, 1 hold, 3 integrate, 1 decide), 62 to 63 from cal_en rising to done against
+       the limit of 64.
+     - minor
+     - None needed: the limit is met with a cycle to spare; the plan's count is wrong, not the logic.
+     - channel at every corner: cal_cycles 62.003 (extracted); sar_bench checks done within 64 cycles
+   * - S6
+     - A synchroniser one flop short (cal taken from the first stage) passes the self-checking bench: it
+       moves done by one cycle, which the bench allows.
+     - minor
+     - None in the logic (two stages as drawn); the bench's blind spot is listed in signoff/pending.
+     - open: sar_bench does not see it (a hand-made copy of the logic gave 0 failures)
+   * - M1
+     - The model took each unit as a pure transconductance at vcm1 and vcm2; the transistor shaper peaked
+       up to 2.9% earlier at code 63 (tt) and 4.5% later at code 16 (ss_hot).
+     - moderate
+     - Two causes, both now in the model: each unit couples its inputs to its outputs through ~33 fF
+       (the imaginary part of its Gm), and the shaper's nodes do not sit at vcm1 and vcm2 (below, M2), so
+       each group's Gm is read with its inputs, outputs and common-mode control where the shaper holds
+       them. Design failure notes, Channel model.
+     - model at tt, ss_hot, ff_cold: largest difference 0.39, 2.74 and 0.68% (model; the units and the
+       shaper extracted)
+   * - M2
+     - The shaper's common-mode loops leave its nodes off their levels across the tune range: node 1 from
+       +50 mV (code 0) to -47 mV (code 63) about vcm1 at tt, +64 mV at ss_hot code 0; at ss_cold above
+       code ~40 node 2's cmfb runs out of range (ctl2 at 0.055 V, node 2 at 0.19 V at code 48 against
+       0.40 V), and the units there read as no transconductor (Im(Gm)/w of nanofarads). The unit benches
+       hold its outputs at vcm2 with sources and saw none of it.
+     - serious
+     - Open: the common-mode control's range and gain are the unit's and the cmfb's to widen (both drawn);
+       the calibrated code at ss_cold (38) sits just below the edge. model_agreement stands in
+       signoff/pending with this cause; node 1 above vcm1 also eats the CSA's 0.2 V of headroom (R1) at
+       the low codes that ff_cold calibrates to.
+     - model at every corner: the shaper's own operating point at codes 0, 16, 32, 48, 63
+       (model_node1_code*_v, model_node2_code*_v); open
+   * - M3
+     - The shaper alone found no rest at its operating point: at ss_cold Newton's point sat 0.38 V off node
+       2's rest and a 20 us transient's 4 mV off, so a pulse rode on the settling.
+     - moderate
+     - Each pulse is the run with the step less the same run without it, both from the same transient
+       operating point; a difference of more than 0.1 mV before the step voids the run.
+     - model at every corner (shaper_CODE_rest.txt beside each pulse)
+   * - M4
+     - The model leaves out node 1's common-mode step and the Gm that follows it (gm_cm_step_pct), the
+       cause of the channel's peaking time growing with charge and of its INL at ss_hot and ss_cold.
+     - moderate
+     - Open: its full-range linearity (model_inl) and calibration record (model_calibration) are the
+       small-signal biquad's with a3, and say so; the channel's transistor rows judge the rest.
+     - model inl_pct at every corner (reported); channel rows peaking_time and inl (transistors)

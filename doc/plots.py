@@ -138,8 +138,9 @@ def write_table(path, columns, rows):
 
 def read_tp_code(path):
     """One model run's tp_code.csv as (codes, model tp, transistor codes, transistor tp), in us; codes
-    rise by one from 0, and the transistor column is empty at codes not simulated."""
-    table = read_table(path, TP_CODE_RUN, optional=("tp_transistor_us",))
+    rise by one from 0, the transistor column is empty at codes not simulated and the model's at codes
+    where its equations do not hold (NaN in the model tp)."""
+    table = read_table(path, TP_CODE_RUN, optional=("tp_model_us", "tp_transistor_us"))
     return tp_code_curves(path, table["code"], table["tp_model_us"], table["tp_transistor_us"])
 
 
@@ -147,13 +148,13 @@ def tp_code_curves(path, codes, model, transistor):
     codes = np.array(codes)
     if np.any(codes != np.round(codes)) or np.any(np.diff(codes) != 1):
         raise PlotError(f"{path}: codes do not rise by one")
-    if any(value is None for value in model):
-        raise PlotError(f"{path}: a code has no model tp")
+    if all(value is None for value in model):
+        raise PlotError(f"{path}: no code has a model tp")
     simulated = [k for k, value in enumerate(transistor) if value is not None]
     if not simulated:
         raise PlotError(f"{path}: no code was simulated on transistors")
-    model = np.array(model, dtype=float)
-    if np.any(model <= 0):
+    model = np.array([np.nan if value is None else value for value in model], dtype=float)
+    if np.any(model[np.isfinite(model)] <= 0):
         raise PlotError(f"{path}: a model tp is not positive")
     return (codes.astype(int), model, codes[simulated].astype(int),
             np.array([transistor[k] for k in simulated], dtype=float))
@@ -162,7 +163,7 @@ def tp_code_curves(path, codes, model, transistor):
 def read_tp_code_table(path):
     """The merged table as {corner: (codes, model tp, transistor codes, transistor tp)}, in the order
     the corners first appear."""
-    table = read_table(path, TP_CODE_TABLE, optional=("tp_transistor_us",))
+    table = read_table(path, TP_CODE_TABLE, optional=("tp_model_us", "tp_transistor_us"))
     curves = {}
     for corner in dict.fromkeys(table["corner"]):
         rows = [k for k, name in enumerate(table["corner"]) if name == corner]
@@ -235,7 +236,8 @@ def tp_code_table(folders):
     for folder in folders:
         codes, model, simulated, transistor = read_tp_code(Path(folder) / "tp_code.csv")
         measured = dict(zip(simulated, transistor))
-        rows += [(Path(folder).name, code, tp, measured.get(code)) for code, tp in zip(codes, model)]
+        rows += [(Path(folder).name, code, tp if np.isfinite(tp) else None, measured.get(code))
+                 for code, tp in zip(codes, model)]
     return rows
 
 

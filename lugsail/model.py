@@ -76,8 +76,8 @@ class Source:
 class Shaper:
     """The shaper at one corner: unit Gm against code at each node's input level, and the nodes."""
 
-    gm1: np.ndarray            # unit Gm with inputs at node 1's level, each code, S
-    gm2: np.ndarray            # unit Gm with inputs at node 2's level, each code, S
+    gm1: np.ndarray            # unit Gm with inputs at node 1's level (G21), each code, S
+    gm2: np.ndarray            # unit Gm with inputs at node 2's level (G12), each code, S
     c1: float                  # node 1, the mean of its sides with Cz, F
     c2: float                  # node 2 a side with its load, F
     cz: float                  # the CSA's Cz into node 1's + side, F
@@ -87,10 +87,12 @@ class Shaper:
     units: tuple = (1, 6, 4)   # unit counts of G12, G21, G22
     cf1: np.ndarray = None     # a unit's input-to-output capacitance at node 1's level, each code, F
     cf2: np.ndarray = None     # the same at node 2's level, F
+    gm22: np.ndarray = None    # G22's unit Gm where it differs from gm2 (its outputs at node 2), S
 
     def __post_init__(self):
         self.gm1 = _per_code("gm1", self.gm1)
         self.gm2 = _per_code("gm2", self.gm2)
+        self.gm22 = self.gm2 if self.gm22 is None else _per_code("gm22", self.gm22)
         self.cf1 = np.zeros(CODES) if self.cf1 is None else np.asarray(self.cf1, dtype=float)
         self.cf2 = np.zeros(CODES) if self.cf2 is None else np.asarray(self.cf2, dtype=float)
         for name, values in (("cf1", self.cf1), ("cf2", self.cf2)):
@@ -103,7 +105,7 @@ class Shaper:
     def conductances(self, code):
         """(G12, G21, G22) at this code."""
         n12, n21, n22 = self.units
-        return n12 * self.gm2[code], n21 * self.gm1[code], n22 * self.gm2[code]
+        return n12 * self.gm2[code], n21 * self.gm1[code], n22 * self.gm22[code]
 
     def masses(self, code):
         """The capacitance matrix M of M dv/dt = ..., v = (v1, v2)."""
@@ -147,8 +149,11 @@ class Shaper:
 
     def pulse(self, code, source, stop=5e-6, step=1e-9):
         """(time, v2) of the small-signal response to the source."""
+        system = self.state_space(code, source.resistance)
+        if np.any(np.linalg.eigvals(system.A).real >= 0):
+            raise ModelError(f"code {code}: the shaper's equations are not stable with these parameters")
         t = np.arange(0.0, stop, step)
-        _, v2, _ = signal.lsim(self.state_space(code, source.resistance), source.voltage(t), t)
+        _, v2, _ = signal.lsim(system, source.voltage(t), t)
         return t, v2
 
     def pulse_large(self, code, source, stop=5e-6, step=2e-9):

@@ -1,8 +1,6 @@
 """The channel model's parameters from what the block runs print: netlist counts, harmonics, fits."""
 
 import re
-from pathlib import Path
-
 import numpy as np
 
 from lugsail.model import ModelError
@@ -147,20 +145,3 @@ def replica_line(gms, helds):
     if slope <= 0:
         raise ModelError("the replica's held voltage does not grow with Gm")
     return float(slope), float(-intercept)
-
-
-def read_tp_code(path):
-    """{code: (tp_model_us, tp_transistor_us or None)} from a model run's tp_code.csv."""
-    path = Path(path)
-    rows = path.read_text().splitlines()
-    if not rows or rows[0].strip() != "code,tp_model_us,tp_transistor_us":
-        raise ModelError(f"{path}: not a tp_code.csv")
-    found = {}
-    for row in rows[1:]:
-        fields = row.split(",")
-        if len(fields) != 3:
-            raise ModelError(f"{path}: {row!r} is not three fields")
-        found[int(fields[0])] = (float(fields[1]), float(fields[2]) if fields[2] else None)
-    if not found:
-        raise ModelError(f"{path}: no rows")
-    return found

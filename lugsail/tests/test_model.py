@@ -144,13 +144,6 @@ def test_replica_line_in_both_orders():
         model_params.replica_line([1e-6], [0.1])
 
 
-def test_tp_code_table():
-    table = model_params.read_tp_code(CASES / "tp_code.csv")
-    assert table[0] == (1.2, 1.19) and table[1] == (1.1, None)
-    with pytest.raises(model.ModelError):
-        model_params.read_tp_code(CASES / "tp_code_garbled.csv")
-
-
 def test_shaper_unit_counts():
     assert model_params.shaper_units((ROOT / "spice/shaper.sp").read_text()) == (1, 6, 4)
     with pytest.raises(model.ModelError):
@@ -172,3 +165,10 @@ def test_feedthrough_enters_the_characteristic_polynomial_as_written():
     poles = np.sort_complex(np.linalg.eigvals(shaper.state_space(0, 1e3).A))
     roots = np.sort_complex(np.append(np.roots([a2, a1, a0]), -1 / (1e3 * 6.4e-12)))
     assert poles == pytest.approx(roots, rel=1e-9)
+
+
+def test_an_unstable_shaper_is_refused():
+    shaper = critical()
+    shaper.cf2 = np.full(64, -1e-9)         # a feedthrough no unit has: poles in the right half-plane
+    with pytest.raises(model.ModelError):
+        shaper.peak(0, model.Source(step=0.05))

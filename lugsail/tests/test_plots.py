@@ -119,3 +119,23 @@ def test_garbled_table_fails(tmp_path):
     path.write_text((CASES / "enc.csv").read_text().replace(",80.0", ""))
     with pytest.raises(plots.PlotError):
         plots.read_enc_table(path)
+
+
+def test_tp_code_keeps_the_codes_the_model_refuses_as_gaps(tmp_path):
+    codes, model, simulated, transistor = plots.read_tp_code(CASES / "tp_code_refused.csv")
+    assert list(codes) == [0, 1, 2, 3]
+    assert model[:2] == pytest.approx([1.20, 1.15]) and np.isnan(model[2]) and np.isnan(model[3])
+    assert list(simulated) == [0, 3]
+    run = tmp_path / "ss_cold"
+    run.mkdir()
+    (run / "tp_code.csv").write_text((CASES / "tp_code_refused.csv").read_text())
+    table = tmp_path / "tp_code.csv"
+    plots.write_table(table, plots.TP_CODE_TABLE, plots.tp_code_table([run]))
+    assert np.isnan(plots.read_tp_code_table(table)["ss_cold"][1][2])
+
+
+def test_tp_code_without_any_model_point_fails(tmp_path):
+    path = tmp_path / "tp_code.csv"
+    path.write_text("code,tp_model_us,tp_transistor_us\n0,,1.1\n1,,\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_tp_code(path)

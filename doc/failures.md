@@ -558,3 +558,28 @@ ss_cold it falls from 1.84% at code 1 to 1.37% at code 63, and is 1.61% at the c
 (38); 1.70% at code 1 on the schematic before the drawing. A DAC span 3% narrower would meet it, and take
 the same share off the 8.2% of range to spare at the top at ss_hot. Not retuned yet; the row stands in
 signoff/pending.
+
+## Channel model
+
+**The first model ran up to 2.9% slow against the transistor shaper at code 63 (model tt, first cut).**
+It took each unit as a pure transconductance. The model less the transistors read +0.09, +0.71, +1.48,
++2.14 and +2.91% at codes 0, 16, 32, 48 and 63. The units' Gm inside the shaper matched the unit bench's
+within 0.02% (G21 read in place, node 1 driven with node 2 held), and the nodes' capacitances did not move
+with vtune; the shaper's AC response at code 63 led the model's by 0.8 deg at 237 kHz, growing to 33 deg
+at 5 MHz. Cause: a unit also couples its inputs to its outputs, about 35 fF a unit at tt (the imaginary
+part of its Gm over w, the same at 1 kHz and 160 kHz), which puts a zero in G21's path and damping terms
+in the loop. Fix: that capacitance per unit and code, from the same Gm run, in the model's capacitance
+matrix: -1.65, -1.05, -0.28, +0.41 and +1.22% at tt (model tt, second cut). What is left across the codes
+is in part the 10 fC step's own: at code 63 a 2.5 fC step peaks 2.1% earlier than the 10 fC one (node 1's
+common-mode step lowering G21's Gm), which the model leaves out.
+
+**The comparator's noise first read 2.1 mV rms (model tt, first cut).** Cause: ngspice's input-referred
+total integrates the input-referred density up to 1 GHz, where the preamp's gain has fallen and the
+density grows without bound. Fix: the output noise integrated to 1 GHz over the preamp's gain at 1 kHz:
+135 uV at tt.
+
+**The transistor shaper's pulse rode on its own settling at ss_hot and ss_cold (model ss_hot, ss_cold).**
+At ss_cold Newton's operating point of the shaper alone sat 0.38 V off node 2's rest (the pulse at code 0
+read a peak 21 ns after the step); from a 20 us transient it sat 4 mV off, and a run after `reset` found
+another point (1.8 mV apart at ss_hot). Fix: each code's pulse is the run with the step less the same
+run without it, both from the same 20 us transient's operating point.
