@@ -49,7 +49,8 @@ holds them simulates their extracted netlists (Magic's capacitance extraction wi
 fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, gm_compensation, gm_loop,
 cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
 schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
-schematic. The model is not built. Unless a row says otherwise, every figure is from `make check`'s
+schematic. Rows marked model come from the channel model (lugsail/model.py, below) on parameters that
+its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every figure is from `make check`'s
 `signoff run signoff/lugsail.toml` on a clean clone of this machine's last CI rehearsal (the commit
 that merged the fingers and put KLU in the startup deck, with the same circuits and benches as now).
 signoff/pending lists what is not met. Missed figures are in bold.
@@ -87,7 +88,11 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | search against the channel model's replica: 548 cases, 54 abort and reset scenarios | 0 failures | 0 | | | | sar_bench (`make sar-bench`; no corners) |
 | outputs unknown after reset, 220 samples | 0 | 0 | | | | sar_reset (`make sar-reset`; no corners) |
 | search through the stock flow: worst setup, hold slack; routing violations | >= 0 ns, >= 0 ns; 0 | 148.72 ns (slow), 0.135 ns (fast); 0 | | | | sar_flow: the cells' slow and fast corners, RC 11% up and down, 5% derate |
-| model rows | see the specification | not built | | | | signoff/pending |
+| model against transistors: tp at codes 0, 16, 32, 48, 63 (10 fC step into Cz), largest difference | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: the model refuses codes 48 and 63, where node 2's cmfb is out of range | model (the model against the shaper and tune DAC, extracted units and cmfbs) |
+| code the model's search ends on; its peaking time there at 10 fC | - | 33; 0.998 us | 62; 1.004 us | 13; 1.015 us | not reached | model (model) |
+| full-range linearity, 0 to 40 fC in 1 fC steps at that code | reported | 0.046% | 0.077% | 0.054% | | model (model: a3 only, node 1's CM step left out) |
+| worst calibrated tp error, 2000 searches with the comparator's noise | reported | 1.23% (codes 32, 33) | 0.36% (62) | 1.54% (13, 14) | | model (model; decision noise 193, 202, 196 uV rms) |
+| calibrated peaking time under mismatch, 30 samples | 0.95 to 1.05 us | MM_FIGURE | | | | model_mismatch tt, mismatch (model fed by gm_ratio and cmp_offset of each sample, extracted units and cmfbs) |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
@@ -119,6 +124,31 @@ with the charge (to 1.053 us at tt and 1.368 us at ss_cold at 40 fC), so peaking
 as they were on the schematic, and the largest tune step a code is 1.84% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2 and the unit's Gm after node 1's
 common-mode step (gm_cm_step_pct); a lower threshold of node 1's common-mode sink was tried and not kept.
 The three attempts and the analysis are in doc/failures.md and the rows stand in signoff/pending.
+
+## Channel model
+
+lugsail/model.py is the channel as its equations: the shaper's two nodes, M dv/dt = A v + (i_in, 0), with
+each unit group's Gm (G12 = 1, G21 = 6, G22 = 4 units), the capacitance that couples a unit's inputs to
+its outputs, each node's capacitance and loss, a cubic term a3 for large signals, and the CSA's step
+through Cz; the replica as the line of its held difference against Gm; the comparator's offset and
+noise; and the search as the logic runs it. Every parameter comes from a block run at the same corner
+through the sign-off run's header and netlist (benches/model_blocks.py), none typed in: the unit's Gm
+and feedthrough at every code with its inputs, outputs and common-mode control where the shaper holds
+them, the nodes' capacitances from the shaper driven there, a3 from the unit's HD3 transient, the
+replica through one bit's sequence at two codes, the comparator's offset (the cmp_offset deck) and
+noise (.noise), the units' current noise. The model bench (benches/model.py) holds the model to a
+transistor run of the shaper and tune DAC at five forced codes, then runs what is too long for
+transistors: linearity over 0 to 40 fC in 1 fC steps and 2000 calibrations with the comparator's noise.
+The mismatch bench (benches/model_mismatch.py) runs the gm_ratio and cmp_offset decks on each sample's
+own header, so the model sees that sample's draws, and gives the calibrated peaking time.
+
+What the model leaves out is listed: node 1's common-mode step and the unit's Gm after it (the cause of
+the channel's peaking time growing with charge), and the shaper beyond its common-mode loops' range. At
+ss_cold above code ~40 node 2's cmfb runs out of range (node 2 at 0.19 V at code 48 against 0.40 V); the
+units there are no transconductors, the model refuses those codes and model_agreement is not measured
+at ss_cold (design review M2, signoff/pending).
+
+![tp against DAC code at the four corners: model and transistors](doc/tp_code.png)
 
 ## Drawn blocks
 
@@ -225,8 +255,11 @@ Outside CI:
 - flow/: the stock flow's configuration and SDC for the search, and the corner timing script
 - benches/: ngspice decks and command benches, one a bench of signoff/lugsail.toml; benches/channel.py
   finds the channel's operating point in steps and then runs benches/channel.sp
-- lugsail/: Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search,
-  the crossings' tables, the rule check on GDS) and their tests
+- lugsail/: the channel model (model.py, with model_params.py reading its parameters from block runs),
+  Python measurements (peaking time, INL, baseline, HD3, ENC, phase margin, the vtune search, the
+  crossings' tables, the rule check on GDS, the flow's reports, the search's case tables) and their tests
+- benches/model.py, benches/model_mismatch.py, benches/model_blocks.py: the model's benches and the block
+  runs that feed it
 - tests/cases/: the tests' small inputs; rule_layouts.py writes the rule check's layouts in rules/
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
