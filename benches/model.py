@@ -5,8 +5,11 @@ capacitance at every DAC code with its inputs, outputs and common-mode control w
 those of G21, G12 and G22 (the shaper's own operating point at five codes, interpolated); each node's
 capacitance from the shaper driven there with the other node held, and their losses; Cz and Cf; a3
 from the unit's HD3 transient; the replica's held voltage after one bit's sequence at two codes (its line
-in Gm gives Cr as integrated and Vth as the comparator sees it); the comparator's offset (the cmp_offset
-deck) and noise (.noise); the units' current noise (gm_unit's noise deck).
+in Gm gives Cr as integrated and Vth as the comparator sees it); the comparator's noise (.noise); the
+units' current noise (gm_unit's noise deck). The comparator's offset is a mismatch figure and enters
+through model_mismatch's samples (the cmp_offset deck on each); at a corner without mismatch the
+comparator is symmetric (-0.012 mV at tt in the cmp_offset deck without mismatch) and the model
+takes no offset.
 
 Figures: tpeak_agreement_pct, the largest difference of the model's peaking time from the transistor
 shaper's (the shaper and tune DAC at forced codes, the CSA's 10 fC step through Cz) over CODES;
@@ -56,8 +59,7 @@ def build(corner):
     slope, vth = model_params.replica_line([gm2[code] for code in REPLICA_CODES], [run["held_v"] for run in runs])
     dvref = runs[0]["dvref_v"]
     cr = 2 * dvref * T_INT / slope
-    offset = blocks.comparator_offset(corner) * 1e-3
-    replica = model.Replica(gm2, cr=cr, dvref=dvref, vth=vth, t_int=T_INT, units=2, offset=offset)
+    replica = model.Replica(gm2, cr=cr, dvref=dvref, vth=vth, t_int=T_INT, units=2)
 
     cmp_noise = blocks.comparator_noise(corner)
     unit_noise = blocks.unit_current_noise(corner, middle, gm2[32])
@@ -70,7 +72,7 @@ def build(corner):
                "model_a3_per_v2": a3, "model_hd3_dbc": hd3, "model_w0_code32_krad": shaper.w0(32) * 1e-3,
                "model_q_code32": shaper.q(32), "model_cr_pf": cr * 1e12, "model_vth_mv": vth * 1e3,
                "model_vth_bias_mv": runs[0]["vth_v"] * 1e3, "model_dvref_mv": dvref * 1e3,
-               "model_cmp_offset_mv": offset * 1e3, "model_decision_noise_uv": noise * 1e6,
+               "model_decision_noise_uv": noise * 1e6,
                "model_cmp_noise_uv": cmp_noise * 1e6}
     for code, (n1, n2, _, _) in levels.items():
         figures[f"model_node1_code{code}_v"] = n1

@@ -272,62 +272,19 @@ def comparator_offset(corner):
     return ngspice.values(text, "offset_mv")["offset_mv"]
 
 
-# The gm_ratio deck's replica controls and vtune (reset open, integrating, chop low, vtune_bench) and,
-# for the replica's own transient in the same netlist (the same devices, so the same mismatch draws),
-# the same sources with those levels at time zero and then two bits' sequences as the search runs them,
-# each at its own vtune: reset 1 us, integrate 1.5, hold 0.5 with the chop, integrate 1.5; the held
-# difference is read 80 ns after each
-BIT = 4.7e-6
-HELD_AT = (4.6e-6, 4.6e-6 + BIT)
+def gm_ratio_figures(corner):
+    """The gm_ratio deck at this corner (and sample): {ratio_error_pct, k_rad_s, w0_rad_s}."""
+    text = ngspice.run(deck_body(corner, "benches/gm_ratio.sp"), corner.folder, "gm_ratio", minutes=20)
+    return ngspice.values(text, "ratio_error_pct", "k_rad_s", "w0_rad_s")
 
 
-def ratio_controls(vtunes):
-    """{gm_ratio deck line: the line that replaces it}."""
-    rst, integrate, chop, tune = ["0 0"], ["0 {vdd}"], ["0 0"], ["0 {vtune_bench}"]
-    for k, vtune in enumerate(vtunes):
-        t0 = 20e-9 + k * BIT
-        rst += [f"{t0:g} 0", f"{t0 + 2e-9:g} {{vdd}}", f"{t0 + 1e-6:g} {{vdd}}", f"{t0 + 1.002e-6:g} 0"]
-        if k == 0:
-            integrate += [f"{t0:g} {{vdd}}", f"{t0 + 2e-9:g} 0"]
-        for start, stop in ((1e-6, 2.5e-6), (3e-6, 4.5e-6)):
-            integrate += [f"{t0 + start:g} 0", f"{t0 + start + 2e-9:g} {{vdd}}",
-                          f"{t0 + stop:g} {{vdd}}", f"{t0 + stop + 2e-9:g} 0"]
-        chop += [f"{t0:g} 0", f"{t0 + 2.5e-6:g} 0", f"{t0 + 2.502e-6:g} {{vdd}}", f"{t0 + 4.6e-6:g} {{vdd}}",
-                 f"{t0 + 4.602e-6:g} 0"]
-        tune += [f"{t0:g} {tune[-1].split()[1]}", f"{t0 + 2e-9:g} {vtune:.6f}"]
-    return {"vrst rst 0 0": f"vrst rst 0 pwl({' '.join(rst)})",
-            "vint int 0 {vdd}": f"vint int 0 pwl({' '.join(integrate)})",
-            "vchop chop 0 0": f"vchop chop 0 pwl({' '.join(chop)})",
-            "vvt vtune 0 {vtune_bench}": f"vvt vtune 0 pwl({' '.join(tune)})"}
-
-
-def ratio_and_replica(corner, vtunes):
-    """The gm_ratio deck at this corner (and sample), then the same netlist's replica through one bit's
-    sequence at each of two vtunes in one transient, its references at the bias block's levels and Cr's
-    hold resistor off: ({ratio_error_pct, k_rad_s, w0_rad_s, dvref_v, dvref_n_v}, [held at each, V])."""
-    if len(vtunes) != len(HELD_AT):
-        raise ValueError(f"the replica's transient holds {len(HELD_AT)} bits")
-    deck = deck_body(corner, "benches/gm_ratio.sp")
-    for old, new in ratio_controls(vtunes).items():
-        if deck.count(old) != 1:
-            raise ngspice.SimulationError(f"the gm_ratio deck has no single line '{old}'")
-        deck = deck.replace(old, new)
-    lines = ["alter ckap = 1e-18", "alter ckan = 1e-18", "alter rhold = 1e12",
-             "alter @vrvp[acmag] = 0", "alter @vrvn[acmag] = 0", "alter @iac[acmag] = 0",
-             "op", "let refp = v(vrefp) - v(vcm2)", "let refn = v(vrefn) - v(vcm2)",
-             "alter @vrvp[dc] = $&refp", "alter @vrvn[dc] = $&refn",
-             'echo "dvref_v = $&refp"', 'echo "dvref_n_v = $&refn"',
-             f"tran 10n {HELD_AT[-1] + 0.1e-6:g} 0 10n", "let vheld = v(cr_p) - v(cr_n)"]
-    for k, when in enumerate(HELD_AT):
-        lines += [f"meas tran held{k} find vheld at={when:g}", f'echo "held_{k}_v = $&held{k}"']
-    end = deck.rfind(".endc")
-    if end < 0:
-        raise ngspice.SimulationError("the gm_ratio deck has no .endc")
-    deck = deck[:end] + "\n".join(lines) + "\n" + deck[end:]
-    text = ngspice.run(deck, corner.folder, "ratio_replica", minutes=30)
-    ratio = ngspice.values(text, "ratio_error_pct", "k_rad_s", "w0_rad_s", "dvref_v", "dvref_n_v")
-    held = ngspice.values(text, *(f"held_{k}_v" for k in range(len(vtunes))))
-    return ratio, [held[f"held_{k}_v"] for k in range(len(vtunes))]
+def bias_levels(corner):
+    """The bias block's differential reference and threshold, V: (vrefp - vrefn, vthp - vthn)."""
+    deck = "\n".join(["* bias levels", corner.preamble(), tuning.bias_block(set()), ngspice.OPTIONS,
+                       ".control", "op", "let dvref = v(vrefp) - v(vrefn)", "let vth = v(vthp) - v(vthn)",
+                       'echo "dvref_v = $&dvref"', 'echo "vth_v = $&vth"', ".endc", ".end"])
+    found = ngspice.values(ngspice.run(deck, corner.folder, "bias_levels"), "dvref_v", "vth_v")
+    return found["dvref_v"], found["vth_v"]
 
 
 def comparator_noise(corner):

@@ -5,13 +5,15 @@ own header (the same netlists, so the same draws as those benches' runs of this 
 
 - the comparator's offset (cmp_offset);
 - the replica-to-shaper ratio error e = k / w0 - 1 (gm_ratio, k = N Gu / Cr of the replica, w0 the
-  shaper's, both at the deck's vtune), with the replica's own k there;
-- the same replica through one bit's sequence at two codes (in the gm_ratio netlist): its held difference
-  against the unit's Gm is the line that calibration searches on.
+  shaper's, both at the deck's vtune), with the replica's own k there.
 
-The search runs on that line with the comparator's offset; at the code it ends on, the shaper's
-w0 = k(code) / (1 + e), k(code) = k Gu(code) / Gu(vtune of the deck), and the peaking time is the model
-shaper's (its nodes from this sample's block runs) at that w0, for a 10 fC charge.
+The replica integrates as its equation says, v(T) = -Vth + k(code) dVref T with k(code) = k Gu(code) /
+Gu(vtune of the deck), Vth and dVref the bias block's (a run of the bias alone on the sample's header).
+The replica's transient offset and leak, which the model bench reads at every corner, are left out here:
+run in the gm_ratio netlist they put each sample's peaking time about 1.4% later (two samples), at the
+cost of over three minutes a sample. The search runs on the replica with the comparator's offset; at the
+code it ends on, the shaper's w0 = k(code) / (1 + e), and the peaking time is the model shaper's (its
+nodes from this sample's block runs) at that w0, for a 10 fC charge.
 """
 
 import sys
@@ -26,7 +28,6 @@ from lugsail import measure, model, model_params, ngspice
 import model_blocks as blocks
 
 RATIO_VTUNE = 0.75            # the gm_ratio deck's vtune_bench
-LINE_CODES = (24, 40)         # the replica's line, either side of the typical corner's code
 CHARGE = 10e-15
 T_INT = 6 * blocks.CLOCK
 
@@ -43,14 +44,15 @@ def main():
     corner = ngspice.Corner()
     vtunes, gm2, cf2, _, _ = blocks.gm_against_code(corner, vcm1=False)
     offset = blocks.comparator_offset(corner) * 1e-3
-    ratio, helds = blocks.ratio_and_replica(corner, [vtunes[code] for code in LINE_CODES])
+    ratio = blocks.gm_ratio_figures(corner)
     error = ratio["ratio_error_pct"] / 100
-    slope, vth = model_params.replica_line([gm2[code] for code in LINE_CODES], helds)
-    dvref = ratio["dvref_v"] - ratio["dvref_n_v"]
-    replica = model.Replica(gm2, cr=2 * dvref * T_INT / slope, dvref=dvref, vth=vth, t_int=T_INT,
+    dvref, vth = blocks.bias_levels(corner)
+    gm_at_ratio = float(np.interp(ratio_vtune(corner), vtunes, gm2))
+    k = ratio["k_rad_s"] * gm2 / gm_at_ratio
+    # the replica's equation in the model's terms: N Gu / Cr = k, so Cr = N Gu(code) / k(code)
+    replica = model.Replica(gm2, cr=2 * gm_at_ratio / ratio["k_rad_s"], dvref=dvref, vth=vth, t_int=T_INT,
                             offset=offset)
     code = model.search(replica.crossed)[0]
-    k = ratio["k_rad_s"] * gm2 / float(np.interp(ratio_vtune(corner), vtunes, gm2))
 
     cz = blocks.mim_capacitance(corner, [blocks.CZ], "cz")
     cf = blocks.csa_feedback_capacitance(corner)

@@ -282,15 +282,17 @@ a bench; *minor* makes a figure hard to read.
        shaper extracted)
    * - M2
      - The shaper's common-mode loops leave its nodes off their levels across the tune range: node 1 from
-       +50 mV (code 0) to -47 mV (code 63) about vcm1 at tt, +64 mV at ss_hot code 0; at ss_cold above
-       code ~40 node 2's cmfb runs out of range (ctl2 at 0.055 V, node 2 at 0.19 V at code 48 against
-       0.40 V), and the units there read as no transconductor (Im(Gm)/w of nanofarads). The unit benches
-       hold its outputs at vcm2 with sources and saw none of it.
+       +50 mV (code 0) to -47 mV (code 63) about vcm1 at tt, +64 mV at ss_hot code 0; at ss_cold node 2's
+       cmfb runs out of range as the code rises (55 mV under vcm2 at the calibrated code 38; ctl2 at
+       0.055 V and node 2 at 0.19 V at code 48 against 0.40 V), and the units there read as no
+       transconductor (Im(Gm)/w of nanofarads). The unit benches hold its outputs at vcm2 with sources
+       and saw none of it.
      - serious
      - Open: the common-mode control's range and gain are the unit's and the cmfb's to widen (both drawn);
-       the calibrated code at ss_cold (38) sits just below the edge. model_agreement stands in
-       signoff/pending with this cause; node 1 above vcm1 also eats the CSA's 0.2 V of headroom (R1) at
-       the low codes that ff_cold calibrates to.
+       at ss_cold the calibrated code (38) already has node 2 55 mV low. model_agreement stands in
+       signoff/pending with this cause. Node 1 above vcm1 also takes from the CSA's 0.2 V of headroom
+       (R1) at low codes (ff_cold calibrates to 13, node 1 about 30 mV high there); what the channel loses
+       by it is not measured.
      - model at every corner: the shaper's own operating point at codes 0, 16, 32, 48, 63
        (model_node1_code*_v, model_node2_code*_v); open
    * - M3

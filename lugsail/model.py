@@ -1,10 +1,11 @@
 """Channel model: the shaper's biquad, the replica's crossing and the search, from block runs at one corner.
 
-Shaper, per side of each node pair, differential voltages v1 (node 1) and v2 (node 2), unit Gm Gu, and
-Cf the capacitance that couples a unit's inputs to its outputs alongside Gu:
+Shaper, per side of each node pair, differential voltages v1 (node 1) and v2 (node 2), and for each unit
+group its Gu and Cf, the capacitance that couples a unit's inputs to its outputs alongside Gu, read where
+the shaper holds that group's inputs and outputs (Cf1 for G21, whose inputs are on node 1; Cf2 for G12):
 
-    C1 dv1/dt + n12 Cf dv2/dt = i_in - G12 f(v2) - g1 v1,       G12 = n12 Gu (inputs at node 2's level)
-    C2 dv2/dt - n21 Cf dv1/dt = G21 f(v1) - G22 f(v2) - g2 v2,  G21 = n21 Gu (node 1's level), G22 = n22 Gu
+    C1 dv1/dt + n12 Cf2 dv2/dt = i_in - G12 f(v2) - g1 v1,       G12 = n12 Gu12
+    C2 dv2/dt - n21 Cf1 dv1/dt = G21 f(v1) - G22 f(v2) - g2 v2,  G21 = n21 Gu21, G22 = n22 Gu22
 
 with n12, n21, n22 = 1, 6, 4, f(v) = v - a3 v^3 the unit's large-signal transfer, g1 and g2 the nodes'
 loss (G22's own Cf is part of C2). For small signals the poles are the roots of

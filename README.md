@@ -123,7 +123,12 @@ Where the channel stands: with both blocks extracted, the search calibrates at e
 with the charge (to 1.053 us at tt and 1.368 us at ss_cold at 40 fC), so peaking_time and INL are missed
 as they were on the schematic, and the largest tune step a code is 1.84% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2 and the unit's Gm after node 1's
 common-mode step (gm_cm_step_pct); a lower threshold of node 1's common-mode sink was tried and not kept.
-The three attempts and the analysis are in doc/failures.md and the rows stand in signoff/pending.
+The three attempts and the analysis are in doc/failures.md and the rows stand in signoff/pending. The
+channel model finds the search's code at tt, ss_hot and ff_cold where the transistor channel does (33,
+62, 13), and it found a fault that the unit benches could not see: the shaper's common-mode loops leave
+its nodes tens of mV off vcm1 and vcm2 across the codes, and at ss_cold node 2 falls as its loop's control nears its floor: 16
+mV under vcm2 at code 32, 55 mV at the calibrated 38, at 0.19 V at code 48 (design review M2). The search's bench, reset test
+and stock-flow run pass.
 
 ## Channel model
 
@@ -144,7 +149,8 @@ own header, so the model sees that sample's draws, and gives the calibrated peak
 
 What the model leaves out is listed: node 1's common-mode step and the unit's Gm after it (the cause of
 the channel's peaking time growing with charge), and the shaper beyond its common-mode loops' range. At
-ss_cold above code ~40 node 2's cmfb runs out of range (node 2 at 0.19 V at code 48 against 0.40 V); the
+ss_cold node 2's cmfb runs out of range as the code rises (55 mV under vcm2 at the calibrated 38, 0.19 V at
+code 48 against 0.40 V); the
 units there are no transconductors, the model refuses those codes and model_agreement is not measured
 at ss_cold (design review M2, signoff/pending).
 
@@ -241,6 +247,8 @@ Outside CI:
                          # then doc/*.png (PLOT_JOBS=2 runs at once; 30 to 45 minutes a channel corner)
     make hd3-sweep       # gm_hd3 at tt against amplitude, sub_en high and low (build/plots/hd3.csv)
     make enc-sweep       # enc at tt from 0 to 85 C (build/plots/enc.csv)
+    make plot-model      # the model bench at the four corners (build/plots/tp_code.csv, doc/tp_code.png)
+    make sar-bench       # the search against the model's replica (548 cases), and make sar-reset
     make pending         # the pending list
     make rule-check      # LU.b and the wide-metal spacing rules on build/layout/*.gds (lugsail/rules.py)
     make sar-flow        # the search through the stock flow into build/sar_flow, timed at slow and fast

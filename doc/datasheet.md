@@ -86,7 +86,8 @@ Unless a row says otherwise, every figure is from `make check`'s `signoff run si
 clean clone of the last CI rehearsal on this machine. "Extracted" means the unit transconductor and the
 cmfb are simulated as Magic's capacitance extraction with their parallel fingers merged (`make
 extracted`), with the rest of the circuit on its schematic. "Schematic" means that the bench holds no drawn
-block. No figure comes from the model yet. Missed figures are in bold, and the limits are the
+block. "Model" means the channel model (lugsail/model.py) on parameters that its benches read from
+block runs at the same corner. Missed figures are in bold, and the limits are the
 specification's ("Binding rows") unless marked "ours".
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | run, source |
@@ -108,14 +109,15 @@ specification's ("Binding rows") unless marked "ours".
 | bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup, extracted |
 | replica-to-shaper Gm ratio error, 30 samples | reported | sigma 0.84% (mean -2.80%) | | | | gm_ratio, extracted, mismatch |
 | comparator offset, 30 samples | reported | sigma 0.86 mV | | | | cmp_offset, schematic, mismatch |
-| calibrated peaking time under mismatch (peaking_time_mismatch) | 0.95 to 1.05 us | pending | | | | model_mismatch, model |
-| model against transistors, tp over DAC codes (model_agreement) | <= 3% | pending | | | | model, model and extracted |
-| full-range linearity over a long record (model_inl) | reported | pending | | | | model, model |
-| calibration error over a long record (model_calibration) | reported | pending | | | | model, model |
-| search's self-checking bench (logic_bench) | 0 failures | pending | | | | sar_bench |
-| reset test, unknown outputs (logic_reset) | 0 | pending | | | | sar_reset, Icarus |
-| setup and hold slack, 5% derate (logic_setup, logic_hold) | >= 0 ns | pending | | | | sar_flow, OpenROAD |
-| violations after routing (logic_routing) | 0 | pending | | | | sar_flow, OpenROAD |
+| calibrated peaking time under mismatch, 30 samples (peaking_time_mismatch) | 0.95 to 1.05 us | MM_FIGURE | | | | model_mismatch, model fed by gm_ratio (extracted) and cmp_offset of each sample |
+| model against transistors, tp at codes 0, 16, 32, 48, 63 (model_agreement) | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: codes 48 and 63 refused (node 2's cmfb out of range) | model: model against the shaper and tune DAC, extracted |
+| code and tp (10 fC) after the model's search | - | 33, 0.998 us | 62, 1.004 us | 13, 1.015 us | not reached | model, model |
+| full-range linearity, 0 to 40 fC in 1 fC steps (model_inl) | reported | 0.046% | 0.077% | 0.054% | | model, model (a3 only) |
+| worst calibrated tp error, 2000 searches with the comparator's noise (model_calibration) | reported | 1.23% | 0.36% | 1.54% | | model, model |
+| search's self-checking bench: 548 Gm/C cases from the model's replica, 54 abort and reset scenarios (logic_bench) | 0 failures | 0 | | | | sar_bench, Icarus |
+| reset test, unknown outputs, 220 samples (logic_reset) | 0 | 0 | | | | sar_reset, Icarus |
+| setup and hold slack, 5% derate (logic_setup, logic_hold) | >= 0 ns | 148.72 ns (slow), 0.135 ns (fast) | | | | sar_flow: the stock OpenROAD flow, the cells' slow and fast corners |
+| violations after routing (logic_routing) | 0 | 0 | | | | sar_flow, OpenROAD |
 
 Our own rows (signoff/lugsail.toml) hold the servo, DAC buffer and shaper loops at 45 degrees or more
 (68.2 degrees or more at every corner), the CSA's headroom, the unit's noise factor, its Gm against common
@@ -186,8 +188,11 @@ doc/hd3_amplitude.png: `make hd3-sweep` (extracted).
 
 doc/enc_temperature.png: `make enc-sweep` (extracted, an estimate from .noise).
 
-The peaking time against DAC code at the four corners, from the model and from the transistors
-(doc/tp_code.png), is pending: `make plots` draws it once the model bench is in signoff/lugsail.toml.
+![tp against DAC code at the four corners, model (lines) and transistors (circles)](tp_code.png)
+
+doc/tp_code.png: the model bench at the four corners (model; the transistor shaper extracted). At ss_cold
+the model refuses the codes where node 2's common-mode loop is out of range (48 and 63 among the
+transistor points).
 
 ![The unit transconductor's layout, 141.0 x 209.8 um](transconductor_layout.png)
 
@@ -209,13 +214,15 @@ and three recorded attempts, no release is cut. The attempts and analyses are in
 - The subthreshold pair takes HD3 0.91 dB the wrong way at tt instead of improving it by 10 dB. It was
   sized for a slower drain loop and is not retuned yet.
 - ENC is 479.1 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.
-- The channel model is not built, so peaking_time_mismatch, model_agreement, model_inl and
-  model_calibration are not measured, and the tp-against-code plot is not drawn.
-- The search's self-checking bench, its Icarus reset test and its OpenROAD run are not built
-  (logic_bench, logic_reset, logic_setup, logic_hold, logic_routing). The directed Icarus bench
-  tb/sar_tb.sv runs in `make check`.
-- The first planted circuit fault that moves a figure of the model, and the planted logic fault, are not
-  built.
+- The model does not follow the transistor shaper at ss_cold at codes 48 and 63, where node 2's
+  common-mode loop is out of range (node 2 at 0.19 V at code 48 against 0.40 V, and 55 mV low already at
+  the calibrated code 38); model_agreement is met at tt,
+  ss_hot and ff_cold and not measured at ss_cold. The shaper's common-mode loops also leave its nodes
+  tens of mV off vcm1 and vcm2 across the codes at every corner (+64 mV at ss_hot code 0).
+- The model leaves out node 1's common-mode step and the unit's Gm after it, so its linearity and
+  calibration record are the small-signal shaper's with a3.
+- The search's self-checking bench does not catch a synchroniser one flop short (it moves done by a
+  cycle, within the limit).
 - Our own rows missed: the unit's noise factor at 30 kHz (5.82 at tt, 5.55 at ss_hot), its Gm against
   input common mode, its Gm after a common-mode step, and the largest tune step at ss_cold (1.837%).
 - At the crossings: HD3 is -39.37 dBc at x_ff_hot_low and -40.94 at x_fs_hot_low against -43; the tune

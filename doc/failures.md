@@ -583,3 +583,22 @@ At ss_cold Newton's operating point of the shaper alone sat 0.38 V off node 2's 
 read a peak 21 ns after the step); from a 20 us transient it sat 4 mV off, and a run after `reset` found
 another point (1.8 mV apart at ss_hot). Fix: each code's pulse is the run with the step less the same
 run without it, both from the same 20 us transient's operating point.
+
+**The model ran 4.5% fast against the transistor shaper at ss_hot and could not follow it at ss_cold
+(model at the four corners, third cut).** With the feedthrough in, the model less the transistors read
+-3.82, -4.54, -2.58, -0.80% at codes 0, 16, 32, 48 at ss_hot (-3.19 and -2.12% at codes 0 and 16 with a
+2 fC step, so not the step's size), and at ss_cold the transistor pulse at code 48 peaked at 0.60 us and
+at code 63 barely rose. Cause: the shaper's nodes do not sit at vcm1 and vcm2. Its own operating point
+puts node 1 at +64 mV and node 2 at +70 mV over them at ss_hot code 0, and the unit's Gm read with its
+inputs, outputs and common-mode control there is 2.6% (G21) to 3.5% (G12, G22) below the unit bench's,
+which holds the outputs at vcm2 with sources; at ss_cold node 2's cmfb runs out of range as the code rises
+(ctl2 at 0.055 V, node 2 at 0.19 V at code 48, 0.14 V at code 63), where a unit's Im(Gm)/w reads
+nanofarads. Fix in the model: each group's Gm and feedthrough at the shaper's own levels (its operating
+point at five codes, interpolated): 0.39% at tt, 2.74% at ss_hot and 0.68% at ff_cold (model, fourth cut);
+the codes where the units are no transconductors are refused, so the row is not measured at ss_cold. The
+circuit's part, the common-mode loops' range, is open (design review M2).
+
+**cmp_offset with steps up to 10 ns lost a sample (model_mismatch tt, 30 samples).** The deck ran in a
+third of the time and gave every other sample's offset to 0.01 uV, but sample 14 stopped with "timestep
+too small" at 121 us (node ib). Fix: steps up to 2 ns: the 30 samples within 0.01 uV of the 1 ns run,
+none lost (cmp_offset tt, 30 samples).
