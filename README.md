@@ -50,9 +50,11 @@ fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, 
 cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
 schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
 schematic. Rows marked model come from the channel model (lugsail/model.py, below) on parameters that
-its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every figure is from `make check`'s
-`signoff run signoff/lugsail.toml` on a clean clone of this machine's last CI rehearsal (the commit
-that merged the fingers and put KLU in the startup deck, with the same circuits and benches as now).
+its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every
+figure is from `make check`'s `signoff run signoff/lugsail.toml` on a clean clone of c73cdb3 on this
+machine, whose benches ran in full (its faults stage was stopped, below); the circuits are the same now.
+The mismatch row is from `signoff sim signoff/lugsail.toml model_mismatch --samples 30` on the committed
+bench, which runs the replica on its equation where c73cdb3 ran its transient.
 signoff/pending lists what is not met. Missed figures are in bold.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | run |
@@ -88,11 +90,11 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | search against the channel model's replica: 548 cases, 54 abort and reset scenarios | 0 failures | 0 | | | | sar_bench (`make sar-bench`; no corners) |
 | outputs unknown after reset, 220 samples | 0 | 0 | | | | sar_reset (`make sar-reset`; no corners) |
 | search through the stock flow: worst setup, hold slack; routing violations | >= 0 ns, >= 0 ns; 0 | 148.72 ns (slow), 0.135 ns (fast); 0 | | | | sar_flow: the cells' slow and fast corners, RC 11% up and down, 5% derate |
-| model against transistors: tp at codes 0, 16, 32, 48, 63 (10 fC step into Cz), largest difference | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: the model refuses codes 48 and 63, where node 2's cmfb is out of range | model (the model against the shaper and tune DAC, extracted units and cmfbs) |
-| code the model's search ends on; its peaking time there at 10 fC | - | 33; 0.998 us | 62; 1.004 us | 13; 1.015 us | not reached | model (model) |
+| model against transistors: tp at codes 0, 16, 32, 48, 63 (10 fC step into Cz), largest difference | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: the model refuses codes 61 to 63 and misses by 6.9% at code 16, 26% at 48, where node 2's cmfb runs out of range | model (the model against the shaper and tune DAC, extracted units and cmfbs) |
+| code the model's search ends on; its peaking time there at 10 fC | - | 33; 0.998 us | 62; 1.004 us | 13; 1.015 us | 54 (the channel: 38); not held to the transistors | model (model) |
 | full-range linearity, 0 to 40 fC in 1 fC steps at that code | reported | 0.046% | 0.077% | 0.054% | | model (model: a3 only, node 1's CM step left out) |
 | worst calibrated tp error, 2000 searches with the comparator's noise | reported | 1.23% (codes 32, 33) | 0.36% (62) | 1.54% (13, 14) | | model (model; decision noise 193, 202, 196 uV rms) |
-| calibrated peaking time under mismatch, 30 samples | 0.95 to 1.05 us | MM_FIGURE | | | | model_mismatch tt, mismatch (model fed by gm_ratio and cmp_offset of each sample, extracted units and cmfbs) |
+| calibrated peaking time under mismatch, 30 samples | 0.95 to 1.05 us | 0.964 to 1.002 us (mean 0.978, 3 sigma 0.028 us) | | | | model_mismatch tt, mismatch (model fed by gm_ratio and cmp_offset of each sample, extracted units and cmfbs) |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
@@ -150,9 +152,10 @@ own header, so the model sees that sample's draws, and gives the calibrated peak
 What the model leaves out is listed: node 1's common-mode step and the unit's Gm after it (the cause of
 the channel's peaking time growing with charge), and the shaper beyond its common-mode loops' range. At
 ss_cold node 2's cmfb runs out of range as the code rises (55 mV under vcm2 at the calibrated 38, 0.19 V at
-code 48 against 0.40 V); the
-units there are no transconductors, the model refuses those codes and model_agreement is not measured
-at ss_cold (design review M2, signoff/pending).
+code 48 against 0.40 V), and the units at the shaper's levels stop being transconductors: the model
+refuses codes 61 to 63, misses the transistor shaper by 6.7 to 26% at codes 16 to 48, and its search ends
+on 54 where the channel's ends on 38, so model_agreement is not measured at ss_cold (design review M2,
+signoff/pending).
 
 ![tp against DAC code at the four corners: model and transistors](doc/tp_code.png)
 
@@ -234,9 +237,15 @@ installed):
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
-On this machine (8 cores) a clean clone's .ci/run, with ../shared read-only beside it, took 46 and 49
-minutes in two runs on the extracted blocks (the four channel runs side by side 30 to 46 minutes, gm_ratio 2 to 3 minutes a
-sample); it ends SIGNOFF OPEN with every failing row in signoff/pending.
+On this machine (8 cores), before the model and the search's benches, a clean clone's .ci/run with
+../shared read-only beside it took 46 and 49 minutes. The model's benches add about 40 minutes of the
+machine's time: a clean clone of an earlier commit of this work (c73cdb3) had run every bench of
+signoff/lugsail.toml in about 90 minutes (the channel's four corners side by side 45 minutes, then the
+model_mismatch samples at 8 minutes each on the loaded machine, then the model bench at the four corners),
+when its faults stage was stopped: that commit judged the Cr fault on the row's 30 samples, over an hour
+on the two cores a fault gets. The committed configuration judges it on two samples and runs
+model_mismatch on the replica's equation (about 4 minutes a sample); its whole run has not been timed.
+It ends SIGNOFF OPEN with every failing row in signoff/pending.
 
 Outside CI:
 

@@ -83,7 +83,8 @@ transistors) were run once with each block's shortest bench and are in doc/cross
 ## Results
 
 Unless a row says otherwise, every figure is from `make check`'s `signoff run signoff/lugsail.toml` on a
-clean clone of the last CI rehearsal on this machine. "Extracted" means the unit transconductor and the
+clean clone of c73cdb3 on this machine, whose benches ran in full; the mismatch row is from `signoff sim
+signoff/lugsail.toml model_mismatch --samples 30` on the committed bench. "Extracted" means the unit transconductor and the
 cmfb are simulated as Magic's capacitance extraction with their parallel fingers merged (`make
 extracted`), with the rest of the circuit on its schematic. "Schematic" means that the bench holds no drawn
 block. "Model" means the channel model (lugsail/model.py) on parameters that its benches read from
@@ -109,9 +110,9 @@ specification's ("Binding rows") unless marked "ours".
 | bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup, extracted |
 | replica-to-shaper Gm ratio error, 30 samples | reported | sigma 0.84% (mean -2.80%) | | | | gm_ratio, extracted, mismatch |
 | comparator offset, 30 samples | reported | sigma 0.86 mV | | | | cmp_offset, schematic, mismatch |
-| calibrated peaking time under mismatch, 30 samples (peaking_time_mismatch) | 0.95 to 1.05 us | MM_FIGURE | | | | model_mismatch, model fed by gm_ratio (extracted) and cmp_offset of each sample |
-| model against transistors, tp at codes 0, 16, 32, 48, 63 (model_agreement) | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: codes 48 and 63 refused (node 2's cmfb out of range) | model: model against the shaper and tune DAC, extracted |
-| code and tp (10 fC) after the model's search | - | 33, 0.998 us | 62, 1.004 us | 13, 1.015 us | not reached | model, model |
+| calibrated peaking time under mismatch, 30 samples (peaking_time_mismatch) | 0.95 to 1.05 us | 0.964 to 1.002 us (mean 0.978, 3 sigma 0.028 us) | | | | model_mismatch, model fed by gm_ratio (extracted) and cmp_offset of each sample |
+| model against transistors, tp at codes 0, 16, 32, 48, 63 (model_agreement) | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: codes 61 to 63 refused, 6.9% at code 16 (node 2's cmfb out of range) | model: model against the shaper and tune DAC, extracted |
+| code and tp (10 fC) after the model's search | - | 33, 0.998 us | 62, 1.004 us | 13, 1.015 us | 54 (channel 38), not held to the transistors | model, model |
 | full-range linearity, 0 to 40 fC in 1 fC steps (model_inl) | reported | 0.046% | 0.077% | 0.054% | | model, model (a3 only) |
 | worst calibrated tp error, 2000 searches with the comparator's noise (model_calibration) | reported | 1.23% | 0.36% | 1.54% | | model, model |
 | search's self-checking bench: 548 Gm/C cases from the model's replica, 54 abort and reset scenarios (logic_bench) | 0 failures | 0 | | | | sar_bench, Icarus |
@@ -191,8 +192,8 @@ doc/enc_temperature.png: `make enc-sweep` (extracted, an estimate from .noise).
 ![tp against DAC code at the four corners, model (lines) and transistors (circles)](tp_code.png)
 
 doc/tp_code.png: the model bench at the four corners (model; the transistor shaper extracted). At ss_cold
-the model refuses the codes where node 2's common-mode loop is out of range (48 and 63 among the
-transistor points).
+node 2's common-mode loop runs out of range as the code rises; the model refuses codes 61 to 63 and
+misses the transistors by 6.7 to 26% at codes 16 to 48.
 
 ![The unit transconductor's layout, 141.0 x 209.8 um](transconductor_layout.png)
 
@@ -214,9 +215,9 @@ and three recorded attempts, no release is cut. The attempts and analyses are in
 - The subthreshold pair takes HD3 0.91 dB the wrong way at tt instead of improving it by 10 dB. It was
   sized for a slower drain loop and is not retuned yet.
 - ENC is 479.1 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.
-- The model does not follow the transistor shaper at ss_cold at codes 48 and 63, where node 2's
-  common-mode loop is out of range (node 2 at 0.19 V at code 48 against 0.40 V, and 55 mV low already at
-  the calibrated code 38); model_agreement is met at tt,
+- The model does not follow the transistor shaper at ss_cold, where node 2's common-mode loop runs out
+  of range as the code rises (55 mV low at the calibrated code 38, 0.19 V at code 48 against 0.40 V): it
+  refuses codes 61 to 63 and misses by 6.7 to 26% at codes 16 to 48. model_agreement is met at tt,
   ss_hot and ff_cold and not measured at ss_cold. The shaper's common-mode loops also leave its nodes
   tens of mV off vcm1 and vcm2 across the codes at every corner (+64 mV at ss_hot code 0).
 - The model leaves out node 1's common-mode step and the unit's Gm after it, so its linearity and

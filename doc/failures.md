@@ -595,10 +595,19 @@ which holds the outputs at vcm2 with sources; at ss_cold node 2's cmfb runs out 
 (ctl2 at 0.055 V, node 2 at 0.19 V at code 48, 0.14 V at code 63), where a unit's Im(Gm)/w reads
 nanofarads. Fix in the model: each group's Gm and feedthrough at the shaper's own levels (its operating
 point at five codes, interpolated): 0.39% at tt, 2.74% at ss_hot and 0.68% at ff_cold (model, fourth cut);
-the codes where the units are no transconductors are refused, so the row is not measured at ss_cold. The
-circuit's part, the common-mode loops' range, is open (design review M2).
+at ss_cold it refuses codes 61 to 63, where the units are no transconductors, and still misses by +2.9,
+-6.9, -6.7 and -26.3% at codes 0, 16, 32 and 48, so the row is not measured there (make check's run on a
+clean clone of c73cdb3). The circuit's part, the common-mode loops' range, is open (design review M2).
 
 **cmp_offset with steps up to 10 ns lost a sample (model_mismatch tt, 30 samples).** The deck ran in a
 third of the time and gave every other sample's offset to 0.01 uV, but sample 14 stopped with "timestep
 too small" at 121 us (node ib). Fix: steps up to 2 ns: the 30 samples within 0.01 uV of the 1 ns run,
 none lost (cmp_offset tt, 30 samples).
+
+**The planted Cr fault, judged on its row's 30 samples, would have run over an hour (make check on a
+clean clone of c73cdb3).** A [[fault]] with fails = a row re-runs that row alone on two of the eight
+cores, and peaking_time_mismatch is 30 model_mismatch samples of 5 to 8 minutes each. Fix: the fault is a
+command, the same row on two samples as `signoff sim` judges it (1.087 and 1.112 us with the fault, against
+a clean 0.968 and 0.996), and model_mismatch runs the replica on its equation rather than its transient in
+the gm_ratio netlist (over three minutes a sample saved; the transient put each sample's peaking time
+about 1.4% later: 0.976 to 1.016 us over the 30 samples in that run).
