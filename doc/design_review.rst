@@ -77,7 +77,7 @@ a bench; *minor* makes a figure hard to read.
      - Synchroniser, state and done on the free clock; a result register drives the DAC when no search
        runs.
      - ``make sar-test`` (tb/sar_tb.sv): re-run after done, abort at each bit, cal_en through reset;
-       failures = 0. The self-checking bench around the model is not built (pending).
+       failures = 0; sar_bench (the model's replica, aborts at every bit, resets): 0 failures (S1 to S4).
    * - R8
      - Reset pole, I0 and the bench length were inconsistent (tau 43 us at 0 C, 10 to 25 min a corner).
      - moderate
