@@ -52,6 +52,11 @@ def shaper_setup(corner, vtune):
             "cloadp outp 0 100f", "cloadn outn 0 100f"]
 
 
+# The shaper's operating point from a settled transient: at ss_cold its first DC solution can be an
+# unstable one, with node 1 at 0.16 or 0.42 V and node 1's cmfb control at a rail
+SETTLE = 60e-6
+
+
 def shaper_loop(corner, vtune, ctl):
     _, lines = body(corner.root / "spice/shaper.sp", "shaper")
     lines = rewire(lines, "transconductor", ctl, f"{ctl}_load", {"ib": "ib_shaper"})
@@ -62,7 +67,8 @@ def shaper_loop(corner, vtune, ctl):
         *shaper_setup(corner, vtune),
         "* shaper body, its units' cmc moved to the probe's load side", *lines,
         f"vbrk0 {ctl}_load {ctl} dc 0 ac {{av0}}", f"ibrk0 0 {ctl} dc 0 ac {{ai0}}"])
-    return loop.margin(corner, circuit, f"cm_{ctl}", [(ctl, f"{ctl}_load", 1)], fstart=1.0, fstop=1e9)
+    return loop.margin(corner, circuit, f"cm_{ctl}", [(ctl, f"{ctl}_load", 1)], fstart=1.0, fstop=1e9,
+                       settle=SETTLE)
 
 
 def replica_loop(corner, vtune, ctl):

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # the lugsail p
 from lugsail import loop, measure, ngspice, tuning
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cmfb_loop import VTUNE_WINDOW, body, rewire, shaper_setup  # noqa: E402
+from cmfb_loop import SETTLE, VTUNE_WINDOW, body, rewire, shaper_setup  # noqa: E402
 
 
 def main():
@@ -43,7 +43,7 @@ def main():
         f"vbrk0 {load_p} {drive_p} dc 0 ac {{av0}}", f"ibrk0 0 {drive_p} dc 0 ac {{ai0}}",
         f"vbrk1 {load_n} {drive_n} dc 0 ac {{av1}}", f"ibrk1 0 {drive_n} dc 0 ac {{ai1}}"])
     pm, unity = loop.margin(corner, circuit, "gm_loop", [(drive_p, load_p, 1), (drive_n, load_n, -1)],
-                            fstart=1e2, fstop=1e9)
+                            fstart=1e2, fstop=1e9, settle=SETTLE)
     print(f"pm_deg = {pm:.2f}")
     print(f"ugf_mhz = {unity / 1e6:.4f}")
     return 0

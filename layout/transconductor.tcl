@@ -83,7 +83,8 @@ proc mos {name type fw l nf nets} {
     set params [list w $fw l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 viagate 0]
     set rise 0.45
     set lead 0.55
-    if {[lsearch -exact $::loopdevices $name] >= 0} {
+    set loop [expr {[lsearch -exact $::loopdevices $name] >= 0}]
+    if {$loop} {
         # Metal2 only at the top of each finger, where it rises
         lappend params viasrc -$::viacover viadrn -$::viacover diffcov $::diffcover
         set rise 0.6
@@ -97,8 +98,8 @@ proc mos {name type fw l nf nets} {
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $pitch}]
         pin [expr {$i % 2 ? $source : $drain}] $x [expr {$y1 - $rise}] 0.2
-        if {$fw < 0.4} {
-            # narrow finger: Metal1 area
+        if {$fw < 0.4 || ($loop && $fw < 0.6)} {
+            # narrow finger, or a loop device's cut metal: Metal1 area
             rect m1 [expr {$x - 0.15}] [expr {$y1 - 0.74}] [expr {$x + 0.15}] [expr {$y1 - 0.415}]
         }
     }
@@ -329,11 +330,11 @@ row res {
     res xrc2 81 6 {m1 cc}
     res xrc4 81 6 {cc m2}
     res xrc3 81 6 {m2 hp}
-    res xrzp 75 2 {zp vss}
-    res xrzn 75 2 {zn vss}
+    res xrzp 62.5 2 {zp vss}
+    res xrzn 62.5 2 {zn vss}
     set capstart $cursor
-    cap xczp 8 78 {gp zp}
-    cap xczn 8 78 {gn zn}
+    cap xczp 8.7 78 {gp zp}
+    cap xczn 8.7 78 {gn zn}
 }
 
 # Replica diode sinks
@@ -350,34 +351,41 @@ row nmos {
     mos xtn2 nmos 0.3 8.65 1 {tnm vtune vss}
     mos xtp2 nmos 0.3 8.65 1 {tpm vtune vss}
     mos xdt2 nmos 0.3 8.65 1 {vss vss vss}
-    mos xfp nmos 4 1 1 {outn gp tp}
-    mos xfn nmos 4 1 1 {outp gn tn}
+    mos xfp nmos 0.5 1 1 {outn gp tp}
+    mos xfn nmos 0.5 1 1 {outp gn tn}
     mos xw1 nmos 1 0.13 1 {m1 sub_en s1}
     mos xw2 nmos 1 0.13 1 {m2 sub_en s2}
-    mos xmcd nmos 1 4 1 {cd cd vss}
-    mos xmcu nmos 1 4 1 {cu cd vss}
+    mos xmcd nmos 2 8 1 {cd cd vss}
+    mos xmcu nmos 2 8 1 {cu cd vss}
 }
 
 # Bias and error-amplifier mirrors
 row nmos {
     mos xmb nmos 0.5 4 4 {ib ib vss}
     mos xmbp nmos 0.5 4 4 {pb ib vss}
-    mos xmap nmos 2 4 1 {ap ap vss}
-    mos xmgp nmos 2 4 1 {gp ap vss}
-    mos xman nmos 2 4 1 {an an vss}
-    mos xmgn nmos 2 4 1 {gn an vss}
+    mos xmap nmos 4 4 2 {ap ap vss}
+    mos xmgp nmos 4 4 2 {gp ap vss}
+    mos xman nmos 4 4 2 {an an vss}
+    mos xmgn nmos 4 4 2 {gn an vss}
 }
 
-# pb mirror family
+# pb mirror family in two rows, each tail as two halves crossed between them
 row pmos {
     group vdd {
-        mos xtap pmos 2 2 16 {ep pb vdd}
+        mos xtap_1 pmos 2 2 12 {ep pb vdd}
         mos xtah pmos 2 2 4 {hp pb vdd}
-        mos xtar pmos 2 2 4 {hr pb vdd}
         mos xmpb pmos 2 2 4 {pb pb vdd}
-        mos xtac pmos 2 2 4 {ec pb vdd}
         mos xtbh pmos 2 2 4 {hn pb vdd}
-        mos xtan pmos 2 2 16 {en pb vdd}
+        mos xtan_1 pmos 2 2 12 {en pb vdd}
+    }
+}
+
+row pmos {
+    group vdd {
+        mos xtan_2 pmos 2 2 12 {en pb vdd}
+        mos xtar pmos 2 2 4 {hr pb vdd}
+        mos xtac pmos 2 2 4 {ec pb vdd}
+        mos xtap_2 pmos 2 2 12 {ep pb vdd}
     }
 }
 

@@ -9,12 +9,20 @@ sources; the loop gain follows measure.middlebrook_loop_gain.
 from lugsail import measure, ngspice
 
 
-def loop_gain(corner, circuit, name, breaks, fstart=1e3, fstop=1e9, points=40):
+def loop_gain(corner, circuit, name, breaks, fstart=1e3, fstop=1e9, points=40, settle=None):
     """(freq, T) for a circuit with the breaks [(drive, load, sign), ...] written into its text.
 
     circuit is a deck body that uses {av0}, {ai0}, {av1}, {ai1}, ... for the AC magnitudes (replaced
-    as text, so other braces such as {vdd} stay for ngspice).
+    as text, so other braces such as {vdd} stay for ngspice). With settle (seconds), the operating
+    point is where a transient of that length settles (ngspice's optran), not the first DC solution
+    found, which in a circuit with several can be an unstable one.
     """
+    if settle is None:
+        point = ["op"]
+    elif settle > 0:
+        point = [f"optran 0 0 0 {settle / 600:g} {settle:g} 0"]
+    else:
+        raise measure.MeasureError(f"{name}: settling time {settle!r} s, expected more than 0")
     results = []
     for run in ("v", "i"):
         magnitudes = {}
@@ -28,7 +36,7 @@ def loop_gain(corner, circuit, name, breaks, fstart=1e3, fstop=1e9, points=40):
         load = " - ".join(f"v({l})" for _, l, _ in breaks)
         probe = " - ".join(f"i(vbrk{k})" for k in range(len(breaks)))
         deck = "\n".join([f"* {name} loop, {run} injection", body, ngspice.OPTIONS,
-                          ".control", "op", f"ac dec {points} {fstart:g} {fstop:g}",
+                          ".control", *point, f"ac dec {points} {fstart:g} {fstop:g}",
                           f"let vd = {drive}", f"let vl = {load}", f"let ip = -({probe})",
                           f"wrdata {name}_{run}.txt vd vl ip", ".endc", ".end"])
         ngspice.run(deck, corner.folder, f"{name}_{run}")

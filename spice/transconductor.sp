@@ -13,8 +13,8 @@ xtn1 tn vtune tnm vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u 
 xtn2 tnm vtune vss vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Regulated feeds: each triode's current comes straight from the opposite output
-xfp outn gp tp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; 0.1 to 0.6 uA, weak inversion
-xfn outp gn tn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xfp outn gp tp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; W/L 0.5: its gate no lower than 0.16 V at the drain's low end, hot with fast NMOS
+xfn outp gn tn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Level shifts up from the triode drains: u = t + Vsg, bulk at source (unity gain)
 xup vss tp up up sg13_lv_pmos w=48u l=0.25u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u             ; W/L 192: Vsg ~0.26 V at ~0.5 uA, short for a fast u node
@@ -23,21 +23,21 @@ xsup up cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xsun un cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Error amplifiers: force u onto the input, so t = in - Vsg
-xtap ep pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=40.8u pd=35u          ; 4 uA tail: the drain loop fast enough for the drawn u and g nodes' wiring
+xtap ep pb vdd vdd sg13_lv_pmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u         ; 6 uA tail: the drain loop fast enough at ss_cold with the weaker feed
 xap ap inp ep ep sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u             ; 2 uA, weak inversion, 16 um^2 for 1/f
 xbp gp up ep ep sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xmap ap ap vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; mirror, 8 um^2, gm under the pair's
-xmgp gp ap vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtan en pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=40.8u pd=35u
+xmap ap ap vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u            ; mirror W/L 2: Vdsat 0.17 V hot with fast NMOS, at the feed's lowest gate; 32 um^2 for 1/f
+xmgp gp ap vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xtan en pb vdd vdd sg13_lv_pmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u
 xan an inn en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 xbn gn un en en sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
-xczp gp zp cap_cmim w=8u l=8u                                                                ; 96 fF and 77k: dominant pole with a zero, no more than 1.2x closed-loop peaking
-xrzp zp vss vss rppd w=0.5u l=150u
-xman an an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmgn gn an vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xczp gp zp cap_cmim w=8.7u l=8.7u                                                            ; 115 fF and 64k: dominant pole with a zero, for the 6 uA tails
+xrzp zp vss vss rppd w=0.5u l=125u
+xman an an vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xmgn gn an vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-xczn gn zn cap_cmim w=8u l=8u
-xrzn zn vss vss rppd w=0.5u l=150u
+xczn gn zn cap_cmim w=8.7u l=8.7u
+xrzn zn vss vss rppd w=0.5u l=125u
 
 * Triode-drain common mode: a replica chain from vdref (shift, then the sub pair's input shift) is held
 * at the shifted input common mode (the chain's centre), which sets the current of every shift so that
@@ -49,8 +49,8 @@ xtar hr pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.7
 xtac ec pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u            ; 1 uA tail
 xcc cu cc ec ec sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u               ; chain centre: input CM + Vsg
 xcr cd hr ec ec sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmcd cd cd vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmcu cu cd vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcd cd cd vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; L 8: the common-mode amplifier's gain, Gm within 1.3%/100 mV of input CM at tt
+xmcu cu cd vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Subthreshold pair, untailed. PMOS shifts from the inputs, a chain between them tapped at a quarter
 * from each end, and a replica diode from each shift: Vsg(s1) = Vsg(replica) + vd / 4, free of the

@@ -48,3 +48,20 @@ def test_positive_feedback_is_refused(tmp_path):
     with pytest.raises(MeasureError):
         loop.margin(Folder(tmp_path), LOOP.replace("{gain}", "-100"), "reversed",
                     [("drive", "load", 1)], fstart=1, fstop=1e8)
+
+
+def test_settled_operating_point_gives_the_same_margin(tmp_path):
+    pm, unity = loop.margin(Folder(tmp_path), LOOP.replace("{gain}", "100"), "two_pole_settled",
+                            [("drive", "load", 1)], fstart=1, fstop=1e8, settle=20e-3)
+    expected_pm, expected_unity = exact_margin()
+    assert pm == pytest.approx(expected_pm, abs=1.0)
+    assert unity == pytest.approx(expected_unity, rel=0.05)
+    deck = (tmp_path / "two_pole_settled_v.sp").read_text()
+    assert "optran" in deck and "\nop\n" not in deck
+
+
+@pytest.mark.parametrize("settle", [0, -1e-6])
+def test_settling_time_must_be_positive(tmp_path, settle):
+    with pytest.raises(MeasureError):
+        loop.margin(Folder(tmp_path), LOOP.replace("{gain}", "100"), "two_pole_bad",
+                    [("drive", "load", 1)], fstart=1, fstop=1e8, settle=settle)
