@@ -72,10 +72,12 @@ def nodeset(nodes, title):
     return "\n".join([f"* {title}", *(f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items()))])
 
 
-def op_nodes(corner, circuit, name, dc_only=True):
+def op_nodes(corner, circuit, name, dc_only=True, settle=None):
     """Node voltages of one operating point of this circuit (its own lines, no control block); None
-    where ngspice fell back to a transient operating point and dc_only is set."""
-    log = ngspice.run("\n".join([f"* {name}", circuit, ".control", "op", "set filetype=ascii",
+    where ngspice fell back to a transient operating point and dc_only is set. With settle (seconds),
+    the point is where a transient of that length settles (ngspice's optran)."""
+    point = [f"optran 0 0 0 {settle / 600:g} {settle:g} 0"] if settle else []
+    log = ngspice.run("\n".join([f"* {name}", circuit, ".control", *point, "op", "set filetype=ascii",
                                  f"write {name}.raw", ".endc", ".end"]), corner.folder, name)
     if dc_only and "Transient op started" in log:
         return None
@@ -100,6 +102,11 @@ def csa_alone(corner):
             if node.startswith(("xcsa.", "xservo.")) or node in ("in", "csa_out", "vg")}
 
 
+# The pinned front end's state from a settled transient: at ss_cold the shaper's first DC solution can be
+# an unstable one (node 1 some 30 mV above vcm1, or near 0.16 V), from which no guess reaches the front end
+PINNED_SETTLE = 60e-6
+
+
 def converging_front_end(corner, code, label="enc"):
     """The front end with guesses from which ngspice finds a DC operating point (not a transient one,
     which would leave the servo unsettled). First, in two steps, the CSA alone with its loop pinned by
@@ -114,7 +121,7 @@ def converging_front_end(corner, code, label="enc"):
         bare = re.sub(r"(?m)^\.nodeset.*$", "", front_end(corner, code, GUESSES[0]))
         pins = [f"vpin_{node} {node} 0 {csa[node]:.6g}" for node in ("in", "csa_out", "vg")]
         pinned = op_nodes(corner, "\n".join([bare, *pins, nodeset(csa, "the CSA alone")]),
-                          f"{label}_op_pinned", dc_only=False)
+                          f"{label}_op_pinned", dc_only=False, settle=PINNED_SETTLE)
         circuit = "\n".join([bare, nodeset({**pinned, **csa},
                                             "the front end with its CSA pinned, and the CSA alone")])
         nodes = op_nodes(corner, circuit, f"{label}_op")

@@ -4,12 +4,13 @@ Design review
 This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
 architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
 transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), the cases that the
-drawn and extracted blocks raised (L1 to L6), the search's sequences worked through its self-checking
-bench (S1 to S6), and the cases that the channel model raised (M1 to M4). Each row gives the failing
+drawn and extracted blocks raised (L1 to L7), the search's sequences worked through its self-checking
+bench (S1 to S6), the cases that the channel model raised (M1 to M4), and a case of the channel's
+operation (O1). Each row gives the failing
 case, its severity, what the design does about it, and the run or test that covers it. Runs are named by
 bench and corner (``signoff sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through
 benches/channel.py). The figures in rows R1 to C3 are from the schematic runs of the second-cut channel,
-before the transconductor and the cmfb were drawn, except where a row names a later one; rows L1 to L6
+before the transconductor and the cmfb were drawn, except where a row names a later one; rows L1 to L7
 and M1 to M4 name their runs and say which figures are extracted or from the model. The README's results
 table has the current figures, extracted wherever a bench lists a drawn block. "Open" means the row's figure is not met yet and stands in
 signoff/pending.
@@ -231,6 +232,12 @@ a bench; *minor* makes a figure hard to read.
        CM recovery sets the peaking time, reads 1.368 us against 1.255 (doc/failures.md).
      - lugsail/tests/test_fingers.py (two fingers drawn either way round, in both orders; devices that are
        not parallel; a garbled or missing netlist fails); ``make check``'s run: 46 and 49 minutes on a clean clone
+   * - L7
+     - At 85 C with typical or fast NMOS the error amplifier's mirror left saturation at the triode drain's
+       low end: HD3 -32.4 dBc at ff, 1.08 V.
+     - serious
+     - Feeds 0.5/1 um, mirrors 8/4 um, 6 uA tails.
+     - hd3_crossings, twelve crossings
    * - S1
      - A second calibration after done (cal_en low, then high again) must start from the top bit and not
        from the last result, and done must fall with cal_en.
@@ -309,3 +316,9 @@ a bench; *minor* makes a figure hard to read.
      - Open: its full-range linearity (model_inl) and calibration record (model_calibration) are the
        small-signal biquad's with a3, and say so; the channel's transistor rows judge the rest.
      - model inl_pct at every corner (reported); channel rows peaking_time and inl (transistors)
+   * - O1
+     - After a supply ramp the CSA starts at its low rail, and its servo takes an uncharacterised time to
+       its working point; earlier charges give no pulse, though done is high.
+     - moderate
+     - None yet; stated in the datasheet.
+     - open, no bench

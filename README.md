@@ -66,7 +66,7 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.10% | **1.33%** | 0.10% | **1.14%** | channel (extracted) |
 | residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel (extracted) |
 | gain | reported | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel (extracted) |
-| power, idle after calibration | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel (extracted) |
+| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel (extracted) |
 | HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -50.95 | -48.25 | -48.21 | -43.94 | gm_hd3 (extracted) |
 | HD3 compensation, pair on against off | >= 10 dB at tt | **-0.91 dB** (-50.95 on, -51.86 off; Gm matched 0.014%) | | | | gm_compensation (extracted) |
 | ENC | <= 400 e at tt, ss_hot | 254.1 e | **479.1 e** | | | enc (extracted) |
@@ -112,9 +112,15 @@ doc/channel.png is drawn by doc/plot_channel.py (`make plots`) from the four cha
 the sweeps of HD3 against amplitude and ENC against temperature, and the plots that doc/plots.py draws.
 
 The crossings of the range (fast NMOS hot at 1.08 V, ss and ff against the passives' corners, sf and
-fs hot and cold) are in doc/crossings.md, from `make crossings` (schematic): HD3 at 85 C with fast
-NMOS (-39.4 and -40.9 dBc), the tune window against rppd's spread at x_ff_wcs and x_ss_bcs, and the
-CSA's headroom hot at 1.08 V are missed there and listed in signoff/pending.
+fs hot and cold) are in doc/crossings.md, from `make crossings` (schematic). Its tables were made on an
+earlier unit, before its error-amplifier tails went to 4 uA, its pairs were split for the drawing and
+its drain loop took its present sizes, so their gm_unit, gm_hd3 and cmfb_loop figures do not describe
+the present unit; the page gives the present unit's gm_hd3 and gm_unit at the crossings as well
+(extracted). HD3 is judged in CI at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt,
+ss and ff by signoff/hd3_crossings.toml (extracted unit) and met at every one: -43.57 dBc at worst (ss,
+1.08 V, 0 C), -46.26 dBc at ff, 1.08 V, 85 C (8649768). The tune window against rppd's spread at
+x_ff_wcs and x_ss_bcs and the CSA's headroom hot at 1.08 V are missed at the crossings and listed in
+signoff/pending.
 
 Interface condition at outp and outn: the peak detector and its routing load each side with 100 fF
 nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench uses the nominal.
@@ -171,7 +177,7 @@ drawn block simulates its extracted netlist: the channel, gm_hd3, gm_unit, gm_co
 cmfb_loop, enc, startup and gm_ratio (through the shaper's and the replica's units). `make extracted`
 takes Magic's capacitance extraction of each block as its own configuration signs it off (`signoff
 extract signoff/transconductor.toml`, and the cmfb's), and lugsail/fingers.py merges each device's
-parallel fingers into one multi-finger device with the junction areas summed (the unit's 155 transistor
+parallel fingers into one multi-finger device with the junction areas summed (the unit's 175 transistor
 fingers as 52 devices, the cmfb's 55 as 20); every capacitor and resistor stripe is kept as Magic wrote
 it. signoff/lugsail.toml names the result as each block's `extracted` netlist, which `signoff` matches
 against the schematic before any bench runs. The merged unit gives the same Gm as Magic's netlist over
@@ -181,14 +187,15 @@ against 75.
 Matching and ties:
 - Unit: the triode pair's series halves in one row ABBA (xtp1 xtn1 xtn2 xtp2) between dummies, the
   subthreshold pair's halves the same (xs1a xs2a xs2b xs1b), and xap with xan, xbp with xbn and xhp with
-  xhn each as two ng=2 pieces ABBA between dummies, each piece in a well on its own source. The drain
-  loops' nets (gp, gn, up, un) have a free track slot on each side in every channel and two free spine
+  xhn each as two ng=2 pieces ABBA between dummies, each piece in a well on its own source. The pb
+  mirror family lies in two rows, each error-amplifier tail as two 12-finger halves, one in each row
+  at opposite ends. The drain loops' nets (gp, gn, up, un) have a free track slot on each side in every channel and two free spine
   slots on each side; no p net's track or spine runs beside its n twin's.
 - cmfb: each sense pair one ABBA row of two-finger pieces between dummies, both rows about one centre
   line; the degeneration resistors side by side between dummy strips; the tails, the mirror (xmdd
   between the two xmm devices) and the five ctl diodes each in one row with dummies.
 - rppd as straight 0.5 um stripes in series joined by Metal1 (unit: 486 um as 6 x 81, 1750 um as
-  20 x 87.5, 150 um as 2 x 75; cmfb: 1750 um as 30 x 58.34); the extracted series lengths are within
+  20 x 87.5, 125 um as 2 x 62.5; cmfb: 1750 um as 30 x 58.34); the extracted series lengths are within
   0.02% of the schematic's.
 - A substrate tie strip under every NMOS row and a well tie in every well: every part of an N+ area
   outside a well lies within 4.7 um of a substrate tie in both blocks (LU.b asks 20; `make rule-check`).
@@ -200,15 +207,15 @@ Matching and ties:
 
 | unit_alone, extracted (schematic) | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| gu_us | 2.629 (2.629) | 1.745 (1.745) | 3.460 (3.460) | 2.349 (2.349) |
-| phase_1m_deg | 5.43 (3.70) | 7.90 (5.17) | 3.83 (2.82) | 14.11 (6.34) |
-| idd_ua | 18.19 (18.19) | 17.46 (17.46) | 20.47 (20.47) | 15.21 (15.21) |
+| gu_us | 2.634 (2.634) | 1.754 (1.754) | 3.454 (3.454) | 2.359 (2.359) |
+| phase_1m_deg | 5.91 (4.02) | 8.57 (5.65) | 4.24 (3.10) | 14.14 (6.22) |
+| idd_ua | 22.80 (22.80) | 21.82 (21.82) | 25.34 (25.34) | 19.47 (19.47) |
 
-(`signoff sim signoff/transconductor.toml unit_alone --corner C`, with `--schematic` for the figures in
-brackets.) The wiring adds phase lead at 1 MHz, most at ss_cold, and the unit's HD3 at ss_cold is what it
-costs: -39.56 dBc on the first drawing with 2 uA error-amplifier tails against -44.99 with no wiring. The
-drain loop's nets kept off other signal tracks, their devices' finger metal cut short, and 4 uA tails
-bring it to -43.67 dBc (the design failure notes give each step).
+(`signoff sim signoff/transconductor.toml unit_alone --corner C` on 8649768, with `--schematic` for the
+figures in brackets.) The wiring adds phase lead at 1 MHz, most at ss_cold, and the unit's HD3 is what it
+costs: -43.57 dBc at ss_cold extracted against -46.07 on the schematic, -51.71 against -63.01 at tt
+(gm_hd3 on 8649768). The drain loops' nets are kept off other signal tracks and their devices' finger
+metal is cut short (the design failure notes give each step).
 
 ![The unit transconductor's layout](doc/transconductor_layout.png)
 
@@ -278,7 +285,9 @@ Outside CI:
 - benches/model.py, benches/model_mismatch.py, benches/model_blocks.py: the model's benches and the block
   runs that feed it
 - tests/cases/: the tests' small inputs; rule_layouts.py writes the rule check's layouts in rules/
-- signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, and pending
+- signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, the drawn blocks'
+  own configurations (transconductor.toml, cmfb.toml), hd3_crossings.toml (gm_hd3 at the twelve
+  crossings of supply and temperature with tt, ss and ff), and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
 - layout/: the drawn blocks' Magic scripts (transconductor.tcl), finish_gds.py (the layers Magic leaves
   out of IHP's GDS) and render.py (doc/*_layout.png)

@@ -3,9 +3,9 @@
 Each block's shortest bench at the crossings of the supply, temperature, process and passive ranges
 that the four sign-off corners (tt, ss_hot, ff_cold, ss_cold) leave out. Run once, outside CI, by
 `make crossings` (benches/crossings.toml, no mismatch samples: cmp_offset reads its nominal
-comparator there); every figure below is from the schematic (`signoff sim benches/crossings.toml
-BENCH --corner CROSSING --samples 0`), nothing is extracted and nothing comes from the model. The
-tables were printed by `python3 -m lugsail.crossings build/crossings` from that run's logs.
+comparator there). The tables under "Tables" are from the schematic (`signoff sim benches/crossings.toml
+BENCH --corner CROSSING --samples 0`), printed by `python3 -m lugsail.crossings build/crossings` from
+that run's logs; the present unit's section is extracted. Nothing here comes from the model.
 
 | crossing | process | vdd | temperature | passives |
 |---|---|---|---|---|
@@ -19,21 +19,42 @@ tables were printed by `python3 -m lugsail.crossings build/crossings` from that 
 
 The channel bench itself is not run at the crossings.
 
+The unit transconductor has changed since that run: its error-amplifier tails went to 4 uA and its
+pairs were split into series halves for the drawing, and later its drain loop got 0.5/1 um feeds, 8/4 um
+error-amplifier mirrors, 6 uA tails and a 2/8 um common-mode mirror. The gm_unit, gm_hd3 and cmfb_loop
+tables under "Tables" were made on the earlier unit's schematic and do not describe the present unit.
+The present unit's gm_hd3 and gm_unit at the crossings are in the next section, extracted.
+
+## The present unit at the crossings
+
+gm_hd3 and gm_unit on the extracted unit and cmfb (`signoff sim benches/crossings.toml gm_hd3 gm_unit
+--corner CROSSING --samples 0` on 8649768, figures as the benches printed them). HD3 is met at every
+crossing. The configuration signoff/hd3_crossings.toml judges gm_hd3 in CI at the twelve crossings of
+1.08 and 1.32 V with 0 and 85 C for tt, ss and ff (slow with wcs passives, fast with bcs); on 8649768 it
+read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C.
+
+| figure | x_ff_hot_low | x_ss_bcs | x_ff_wcs | x_sf_hot_low | x_fs_hot_low | x_sf_cold_high | x_fs_cold_high |
+|---|---|---|---|---|---|---|---|
+| hd3_dbc | -49.02 | -47.71 | -51 | -49.65 | -48.97 | -52.18 | -51.95 |
+| gm_range_low_pct | 37.003 | 153.1 | -7.137 | 90.507 | 54.123 | 50.448 | 16.155 |
+| gm_range_high_pct | 37.504 | 1.43 | 108.95 | 15.219 | 28.15 | 73.611 | 93.894 |
+| gm_step_pct | 1.032 | 1.539 | 1.115 | 1.278 | 1.106 | 1.668 | 1.371 |
+| unit_noise_factor_30k | 4.997 | 5.826 | 5.29 | 5.05 | 5.339 | 5.631 | 7.037 |
+| gm_cm_pct_per_100mv | 7.269 | 1.617 | 2.065 | 3.356 | 0.835 | 1.708 | 0.857 |
+| gm_cm_step_pct | 17.733 | 25.581 | 25.468 | 16.583 | 15.117 | 23.696 | 18.703 |
+| branch_i_over_gu_v | 0.1535 | 0.1368 | 0.1833 | 0.149 | 0.1459 | 0.1709 | 0.1722 |
+
 ## Where a block misses a row (listed, not mended)
 
-- **HD3 at 85 C with fast NMOS and 1.08 V** (gm_hd3): -39.37 dBc at x_ff_hot_low and -40.94 dBc at
-  x_fs_hot_low against -43; the slow-NMOS hot crossings meet it (-45.87 at x_ss_bcs, -49.63 at
-  x_sf_hot_low), and the four sign-off corners meet it. The cause is not analysed yet beyond these
-  figures: the unit's vtune there is 0.75 to 0.78 V. Listed in signoff/pending (crossings-hd3).
-- **The tune window against rppd's spread** (gm_unit): at x_ff_wcs the Gm that calibration needs lies
-  6.7% below the Gm at code 0 (gm_range_low_pct -6.708), and at x_ss_bcs only 1.6% under the Gm at
-  code 63 (gm_range_high_pct 1.622, against 5% to spare). The DAC's window is its string current times
-  rppd times the buffer's gain, so it moves with the rppd sheet (vtune at code 0 to 63: 0.692 to
-  1.076 V at x_ff_wcs, 0.537 to 0.834 V at x_ss_bcs, dac_loop), while the vtune that the unit needs
-  moves with the NMOS threshold the other way. At x_ff_wcs the search would end at code 0 and the
-  peaking time would be short by about 7%. Mend (not built): a string current set by a voltage over an
-  rppd of the same sheet, so that the window follows vdd-free references and not rppd. Listed in
-  signoff/pending (crossings-tune-window).
+- **The tune window against rppd's spread** (gm_unit, present unit, extracted): at x_ff_wcs the Gm
+  that calibration needs lies 7.1% below the Gm at code 0 (gm_range_low_pct -7.137), and at x_ss_bcs
+  only 1.4% under the Gm at code 63 (gm_range_high_pct 1.43, against 5% to spare). The DAC's window is
+  its string current times rppd times the buffer's gain, so it moves with the rppd sheet (vtune at code
+  0 to 63: 0.692 to 1.076 V at x_ff_wcs, 0.537 to 0.834 V at x_ss_bcs, dac_loop), while the vtune that
+  the unit needs moves with the NMOS threshold the other way. At x_ff_wcs the search would end at code
+  0 and the peaking time would be short by about 7%. Mend (not built): a string current set by a
+  voltage over an rppd of the same sheet, so that the window follows vdd-free references and not rppd.
+  Listed in signoff/pending (crossings-tune-window).
 - **Out less node 1 at 85 C and 1.08 V with fast NMOS** (csa_loop, csa_headroom): 0.1925 V at
   x_ff_hot_low and 0.1918 V at x_fs_hot_low against 0.2 V: the servo's offset there (-7.8 and -8.6 mV,
   servo_loop) puts out below vref. Mz's ratio still holds (mz_ratio_error_pct 1.76 and 1.72% against
@@ -42,15 +63,18 @@ The channel bench itself is not run at the crossings.
   crossings against the 70 dB of our csa_gain_top row, which is judged at ss_cold, the corner the row
   was written for); at ss_hot the same figure is 63.6 dB (csa_gain ss_hot). Printed, not judged hot: the
   reason is in doc/failures.md (front end, gain at the top of the swing at 85 C).
-- **The unit's own rows missed at the sign-off corners** miss here too: unit_noise_30k (5.40 to 7.29),
-  unit_cm_sensitivity (0.98 to 7.21%/100 mV), unit_cm_step (12.5 to 22.9%). They stand in
-  signoff/pending already.
+- **The unit's own rows missed at the sign-off corners** miss here too (present unit, extracted):
+  unit_noise_30k (5.05 to 7.04 where it is over 5), unit_cm_sensitivity (0.84 to 7.27%/100 mV),
+  unit_cm_step (15.1 to 25.6%). They stand in signoff/pending already.
 
-Every other figure below meets its row at every crossing: the CSA loop (80 to 86 deg), the servo (87 to
-98 deg), the DAC buffer (67 to 77 deg), every common-mode loop (the lowest 65.5 deg), the bias after a
-supply ramp (0.17 to 0.71%), the tune step (1.02 to 1.57% a code) and the branch bias (0.14 to 0.18 V).
+Every other figure meets its row at every crossing: the CSA loop (80 to 86 deg), the servo (87 to
+98 deg), the DAC buffer (67 to 77 deg), the bias after a supply ramp (0.17 to 0.71%), and, on the
+present unit, the tune step (1.03 to 1.67% a code) and the branch bias (0.14 to 0.18 V). The
+common-mode loops (the lowest 65.5 deg) were run on the earlier unit only.
 
 ## Tables
+
+From `make crossings` on the earlier unit's schematic (above).
 
 ### csa_loop
 

@@ -35,7 +35,9 @@ In normal operation the supply and iref come up, rst_n is released, and a rising
 search. It tries each bit from the top in 10 clock cycles (reset, integration in two chopped halves,
 decision) and raises done after 62 cycles, 31 us at 2 MHz. With done high the replica and comparator are
 switched off, and the code holds until the next rising cal_en. The channel then converts each charge into
-a pulse of about 4.5 mV/fC differential.
+a pulse of about 4.5 mV/fC differential. After the supply ramps up, the CSA starts at its low rail and its
+servo takes it to its working point over a time that is not characterised, so charges that arrive before
+then give no pulse, even with done high.
 
 ## Pins
 
@@ -100,7 +102,7 @@ specification's ("Binding rows") unless marked "ours".
 | INL, 0 to 40 fC | <= 1% of full scale | 0.10% | **1.33%** | 0.10% | **1.14%** | channel, extracted |
 | gain | reported, near 5 mV/fC | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel, extracted |
 | residual 25 us after 40 fC | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel, extracted |
-| power, idle after calibration | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel, extracted |
+| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel, extracted |
 | HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc (stretch -50) | -50.95 dBc | -48.25 dBc | -48.21 dBc | -43.94 dBc | gm_hd3, extracted |
 | HD3 with the subthreshold pair off less on, Gm matched | >= 10 dB at tt | **-0.91 dB** (Gm matched 0.014%) | | | | gm_compensation, extracted |
 | ENC with the diode | <= 400 e at tt and ss_hot (stretch 250 at tt) | 254.1 e | **479.1 e** | | | enc, extracted, from .noise |
@@ -195,7 +197,7 @@ doc/tp_code.png: the model bench at the four corners (model; the transistor shap
 node 2's common-mode loop runs out of range as the code rises; the model refuses codes 61 to 63 and
 misses the transistors by 6.7 to 26% at codes 16 to 48.
 
-![The unit transconductor's layout, 141.0 x 209.8 um](transconductor_layout.png)
+![The unit transconductor's layout, 105.2 x 217.5 um](transconductor_layout.png)
 
 ![The cmfb's layout, 202.4 x 67.9 um](cmfb_layout.png)
 

@@ -143,6 +143,54 @@ schematic, each corner): unit_noise_30k 6.03 from 5.98 at tt and 5.85 from 5.83 
 gm_cm_step_pct 16.12 from 15.64 at tt, 13.02 from 13.03 at ss_hot; gm_cm_pct_per_100mv 1.57 from 1.58
 at tt. Those rows were missed before and stay missed by about the same; hd3 went from missed to met.
 
+### HD3 hot with typical and fast NMOS
+
+**The drain loop lost its gain at the low end of the triode drain's swing.** The four sign-off corners
+never run hot with typical or fast NMOS. gm_hd3 on the extracted unit at the twelve crossings of 1.08
+and 1.32 V with 0 and 85 C for tt, ss and ff (signoff/hd3_crossings.toml, 462c9a8) read -32.39 dBc at ff,
+1.08 V, 85 C, -34.86 at ff, 1.32 V, 85 C, -39.23 at tt, 1.08 V, 85 C and -43.13 at tt, 1.32 V, 85 C.
+Cause: the feed's threshold is low there (0.165 V at ff, 85 C), so where the triode drain swings down
+to 0.04 to 0.06 V the error amplifier must hold the feed's gate at 0.09 to 0.125 V. Its 2/4 um NMOS
+mirror, in moderate inversion at 2 uA, needs 0.22 V and sat in triode (gds 9 uS against the pair's gm
+of 42 uS), so the loop's gain fell on one half of the swing. The drain difference itself read -38.6 dBc
+at 100 kHz (ff, 1.32 V, 85 C, bcs, vtune 0.70 V, scratch deck on the extracted unit), where the triode
+pair alone, driven from ideal sources there, reads -73.8 dBc; with sub_en low the unit was only 0.4 dB
+worse, so the subthreshold pair was not the lever. At ss_cold the limit is the other one: the drain
+loop's speed, whose even-order tracking error moves the triode drains' common mode at 2f (3.4 mV peak
+to peak at 1 MHz) and so the triode's Gm.
+Attempts (sizes patched into the extracted unit and its schematic, gm_hd3 at 22 corners: the twelve,
+the seven crossings of `make crossings`, tt, and tt and ff at 1.2 and 1.32 V hot; scratch runs):
+(1) a weaker feed alone: 1/4 um gave -40.06 dBc at ff, 1.08 V, 85 C but -41.30 at ss_cold, where the
+slower feed slows the loop; 2/2 um gave -36.74, 1/2 um -40.59 and -43.31 at ss_cold. (2) a wider mirror
+alone: 8/2 um gave -38.21 at ff, 1.08 V, 85 C, and its larger gm raised the noise factor at 30 kHz to
+5.94 at tt (5.82 before). (3) both, with 6 uA tails to win back the speed: 8/4 um mirror, 1/2 um feed:
+-45.42 at ff, 1.08 V, 85 C and -43.78 at ss_cold, but the drain loop's closed-loop response peaked 2.24
+times at tt (1.94 before, extracted) and gm_cm_pct_per_100mv rose to 1.420 at tt from 1.407; a larger
+compensation capacitor traded peaking against HD3 at ss_cold along one line (115 fF: 2.00 and -43.48;
+136 fF: 1.72 and -43.13), and a larger zero resistor only raised the peaking.
+Fix: feeds 0.5/1 um (the same W/L as 1/2 with a quarter of the gate), mirrors 8/4 um, 6 uA tails,
+compensation 115 fF with 64 kOhm, and the common-mode amplifier's mirror 2/8 um, whose gain takes the
+rise in gm_cm_pct_per_100mv back and more. On the drawn unit (8649768): HD3 at the twelve crossings
+-43.57 dBc at worst (ss, 1.08 V, 0 C, -43.94 before), -46.26 at ff, 1.08 V, 85 C; -47.71 to -52.18 at the
+seven crossings of `make crossings`. Costs: 4.5 uA more a unit (the tails); the drain loop's closed-loop
+peaking 2.15 at tt, 2.13 at ff_cold, 1.64 at ss_hot and 1.58 at ss_cold against 1.94, 2.06, 1.55 and
+1.53 (scratch AC of the triode-drain difference, extracted); the Gm at code 0 at x_ff_wcs 7.14% above
+the target against 6.91% (gm_unit, extracted both); gm_cm_step_pct at x_ss_bcs 25.6% against 17.6%,
+while it fell at every sign-off corner.
+
+**The shaper's loop benches found an unstable operating point at ss_cold.** With the new unit, ngspice's
+first DC solution of the shaper in gm_loop had node 1 at 0.16 V with its cmfb's control at 0.055 V, and
+in cmfb_loop's node-1 deck node 1 at 0.42 V: gm_loop read 74.0 deg at a unity-gain frequency of 0.119 MHz
+and the node-1 loop 75.1 deg. A transient from either point, with a 1 nA kick, returns to node 1 at
+0.361 V. Guesses at the nodes' levels (.nodeset, also with both controls) still landed on 0.42 V. Fix:
+the shaper's loop benches take their operating point from a 60 us settled transient (ngspice's
+optran, lugsail/loop.py's settle): 77.7 deg at 0.0736 MHz and 90.3 deg at ss_cold. The channel's front end
+at ss_cold met the same: with the CSA pinned, its first DC solution had node 1 at 0.406 and 0.403 V (ctl1
+0.267 V), and with the pins released from there no guess reached a DC operating point, so the channel at
+ss_cold gave no figures (CI on 8649768). Fix: the pinned front end's state comes from a 60 us settled
+transient (node 1 at 0.367 V, ctl1 0.133 V), and the released front end converges from it (enc at
+ss_cold, scratch run).
+
 ## Front end (CSA and servo)
 
 **Gain at the top of the swing at 1.08 V.** The first plain folded cascode reached only 53 to 62 dB at
