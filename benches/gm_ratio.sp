@@ -48,7 +48,9 @@ ckan cr_n 0 1e-18
 .control
 * Each analysis's operating point straight from a 20 us transient (100 ns steps; each ac finds its own):
 * on the extracted units Newton and gmin stepping fail and source stepping takes 8 minutes to reach the
-* same point (the ratio within 0.002% of it; 100 us gives the same to 0.0001%)
+* same point (the ratio within 0.002% of it; 100 us gives the same to 0.0001%). The bench's runner
+* (benches/gm_ratio.py) finds that point once and runs these lines with it as a .nodeset and Newton first
+* (the ratio 0.001% above this deck's own at tt and in two mismatch samples, in about half the time)
 optran 0 0 0 100n 20u 0
 alter @vrvp[acmag] = 0
 alter @vrvn[acmag] = 0

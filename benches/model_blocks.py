@@ -272,10 +272,30 @@ def comparator_offset(corner):
     return ngspice.values(text, "offset_mv")["offset_mv"]
 
 
+# The gm_ratio deck's operating point: a 20 us transient (Newton and gmin stepping fail on its extracted
+# units). Each of its four ac analyses finds its own point, so the runs below find it once by the transient,
+# then give every node's voltage there to Newton as a .nodeset (about 10 s a point, against 60)
+GM_RATIO_SETTLE = "optran 0 0 0 100n 20u 0"
+GM_RATIO_NEWTON = "optran 1 0 0 100n 20u 0"
+GM_RATIO_FIGURES = ("cr_farad", "known_shift_pct", "known_reading_pct", "w0_rad_s", "k_rad_s", "ratio_error_pct")
+
+
 def gm_ratio_figures(corner):
-    """The gm_ratio deck at this corner (and sample): {ratio_error_pct, k_rad_s, w0_rad_s}."""
-    text = ngspice.run(deck_body(corner, "benches/gm_ratio.sp"), corner.folder, "gm_ratio", minutes=20)
-    return ngspice.values(text, "ratio_error_pct", "k_rad_s", "w0_rad_s")
+    """The gm_ratio deck at this corner (and sample), as GM_RATIO_FIGURES: one run finds the operating
+    point by the deck's transient and writes it; a second runs the deck's analyses from it."""
+    body = deck_body(corner, "benches/gm_ratio.sp")
+    circuit, control = body.split("\n.control\n", 1)
+    if control.count(GM_RATIO_SETTLE) != 1 or "\n.control" in control:
+        raise ngspice.SimulationError("the gm_ratio deck has not one .control block starting from "
+                                      f"'{GM_RATIO_SETTLE}'")
+    ngspice.run("\n".join([circuit, ".control", GM_RATIO_SETTLE, "op", "set filetype=ascii",
+                           "write gm_ratio_op.raw", ".endc", ".end"]), corner.folder, "gm_ratio_op", minutes=20)
+    nodes = ngspice.node_voltages(corner.folder / "gm_ratio_op.raw")
+    nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items())]
+    deck = "\n".join([circuit, "* the operating point of gm_ratio_op", *nodesets,
+                      ".control", control.replace(GM_RATIO_SETTLE, GM_RATIO_NEWTON)])
+    text = ngspice.run(deck, corner.folder, "gm_ratio", minutes=20)
+    return ngspice.values(text, *GM_RATIO_FIGURES)
 
 
 def bias_levels(corner):

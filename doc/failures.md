@@ -588,6 +588,20 @@ which gives the same unit Gm over all 64 codes to five digits and moves HD3 at t
 against -50.77 dBc, gm_hd3 tt); gm_ratio's operating point as above (236 s a sample at tt). The startup deck, whose shaper holds 11
 units, ran past 25 minutes a corner on the merged netlist with the sparse solver; with KLU, 44 s at ss_cold.
 
+**The mismatch and model benches made CI run past its two hours again.** Cause: `make check` on a
+clean clone of 8649768 took 144 minutes, its lugsail spec stage 126 (808 core-minutes): model_mismatch's
+30 samples took 7.6 to 12.6 minutes each (294 core-minutes), almost all of it in the gm_ratio and
+cmp_offset decks that it runs on each sample's draws; gm_ratio itself took about 3.6 minutes a sample,
+four 20 us transient operating points of one minute each (one for each of its ac analyses); cmp_offset
+took 2.5 minutes a sample over 250 decisions at 2 ns steps; and the model bench, which the row order
+starts last, took 33 to 38 minutes a corner, ten of its operating points 20 us transients. Fix: gm_ratio
+finds its operating point once by the transient and gives it to its four analyses as a .nodeset, Newton
+first (benches/gm_ratio.py; 2.1 minutes at tt, the ratio 0.001% above the deck's own at tt and in two
+samples); cmp_offset finds the flip with a coarse ramp (24 decisions of 0.5 mV) and measures it with a
+fine one at the old 0.04 mV steps and 10 ns largest steps (25 s a sample against 142; the offsets of
+seven samples and the nominal within 0.00006 mV of the old deck's); model_mismatch runs both as they
+now are.
+
 **The merged netlist moves the channel's 40 fC peaking time at ss_cold.** On Magic's unmerged netlist
 (make check's run before the merge) the channel at ss_cold read 1.0016, 0.9996, 1.0384, 1.1279, 1.2546
 and 1.2379 us at 2, 8, 16, 24, 32 and 40 fC; on the merged one 0.9992, 0.9911, 1.0252, 1.1141, 1.2483 and
