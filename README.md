@@ -51,59 +51,55 @@ cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest
 schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
 schematic. Rows marked model come from the channel model (lugsail/model.py, below) on parameters that
 its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every
-figure is from `make check`'s `signoff run signoff/lugsail.toml` on a clean clone of c73cdb3 on this
-machine, whose benches ran in full (its faults stage was stopped, below); the circuits are the same now.
-The mismatch row is from `signoff sim signoff/lugsail.toml model_mismatch --samples 30` on the committed
-bench, which runs the replica on its equation where c73cdb3 ran its transient.
+figure is from `make check`'s `signoff run signoff/lugsail.toml` on a clean clone of 311a97c on this
+machine (.ci/run, ../shared read-only beside it); the circuits are the same now.
 signoff/pending lists what is not met. Missed figures are in bold.
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | run |
 |---|---|---|---|---|---|---|
-| code after calibration | - | 33 | 62 | 13 | 38 | channel (extracted) |
-| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.013 to 1.053 us** | **1.065 to 1.132 us** | **1.036 to 1.128 us** | **0.991 to 1.368 us** | channel (extracted) |
-| peaking time at the reset code 32, 20 fC before calibration | reported | 1.042 us | 1.576 us | 0.816 us | 1.269 us | channel (extracted) |
+| code after calibration | - | 32 | 62 | 13 | 37 | channel (extracted) |
+| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.023 to 1.068 us** | **1.061 to 1.130 us** | **1.030 to 1.132 us** | **1.025 to 1.388 us** | channel (extracted) |
+| peaking time at the reset code 32, 20 fC before calibration | reported | 1.039 us | 1.565 us | 0.817 us | 1.307 us | channel (extracted) |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel (extracted) |
-| INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.10% | **1.33%** | 0.10% | **1.14%** | channel (extracted) |
-| residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel (extracted) |
-| gain | reported | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel (extracted) |
-| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel (extracted) |
-| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -50.95 | -48.25 | -48.21 | -43.94 | gm_hd3 (extracted) |
-| HD3 compensation, pair on against off | >= 10 dB at tt | **-0.91 dB** (-50.95 on, -51.86 off; Gm matched 0.014%) | | | | gm_compensation (extracted) |
-| ENC | <= 400 e at tt, ss_hot | 254.1 e | **479.1 e** | | | enc (extracted) |
-| ENC breakdown: CSA, parallel, shaper, other | reported | 129.0, 129.7, 169.1, 49.7 e | 173.3, 395.2, 182.8, 99.5 e | | | enc (extracted, the same .noise run) |
+| INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.12% | **1.50%** | 0.16% | **1.93%** | channel (extracted) |
+| residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.62 mV | -1.73 mV | -0.69 mV | -0.51 mV | channel (extracted) |
+| gain | reported | 4.50 mV/fC | 4.01 mV/fC | 5.00 mV/fC | 3.86 mV/fC | channel (extracted) |
+| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.743 mW | 0.665 mW | 0.984 mW | 0.567 mW | channel (extracted) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -51.71 | -50.57 | -48.77 | -43.57 | gm_hd3 (extracted); met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff too, -43.57 at worst (ss, 1.08 V, 0 C; hd3_crossings) |
+| HD3 compensation, pair on against off | >= 10 dB at tt | **-0.73 dB** (-51.71 on, -52.45 off; Gm matched 0.016%) | | | | gm_compensation (extracted) |
+| ENC | <= 400 e at tt, ss_hot | 252.8 e | **478.4 e** | | | enc (extracted) |
+| ENC breakdown: CSA, parallel, shaper, other | reported | 129.3, 129.6, 167.1, 50.0 e | 173.8, 395.7, 179.1, 99.7 e | | | enc (extracted, the same .noise run) |
 | CSA loop phase margin | >= 55 deg | 81.0 | 84.6 | 81.2 | 80.2 | csa_loop |
-| common-mode loops, the lowest (node 1, node 2, replica, replica dummies) | >= 50 deg | 66.71 (89.5, 72.7, 66.7, 73.4) | 79.29 (90.4, 86.6, 79.3, 83.8) | 61.26 (89.7, 69.7, 61.3, 68.3) | 87.96 (90.5, 90.4, 88.0, 90.1) | cmfb_loop (extracted) |
+| common-mode loops, the lowest (node 1, node 2, replica, replica dummies) | >= 50 deg | 66.27 (89.5, 72.6, 66.3, 72.9) | 74.60 (90.3, 83.8, 74.6, 80.3) | 60.89 (89.8, 70.0, 60.9, 67.8) | 83.46 (90.3, 87.7, 83.5, 87.1) | cmfb_loop (extracted) |
 | bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup (extracted shaper) |
-| servo, DAC buffer, shaper loops (ours) | >= 45 deg | 87.2, 71.9, 76.2 | 91.6, 74.3, 76.3 | 87.8, 68.2, 76.1 | 86.2, 76.2, 78.1 | servo_loop, dac_loop (schematic), gm_loop (extracted) |
+| servo, DAC buffer, shaper loops (ours) | >= 45 deg | 87.2, 71.9, 76.3 | 91.6, 74.3, 76.4 | 87.8, 68.2, 76.2 | 86.2, 76.2, 77.7 | servo_loop, dac_loop (schematic), gm_loop (extracted) |
 | out less node 1 at rest (ours) | >= 0.2 V | 0.2032 | 0.2002 | 0.2048 | 0.2037 | csa_loop |
 | Mz against 32 Mf over node 1's swing (ours) | <= 2% | 0.99% | 1.37% | 1.11% | 0.88% | csa_loop |
-| unit noise factor at 30 kHz, 160 kHz, 1 MHz (ours) | <= 5 at tt, ss_hot | **5.82**, 4.56, 4.41 | **5.55**, 4.15, 3.97 | 5.75, 4.63, 4.50 (not judged) | 12.26, 10.52, 10.46 (not judged) | gm_unit (extracted) |
-| unit Gm against input CM (ours) | <= 0.5%/100 mV | **1.41** | **1.67** | **5.62** | 0.20 | gm_unit (extracted) |
-| unit Gm at vcm1 against vcm2 (ours) | <= 0.5% | 0.23% | 0.34% | 0.45% | 0.01% | gm_unit (extracted) |
-| unit Gm 0.1 us after a 90 mV CM step (ours) | <= 0.5% | **19.2%** | **14.0%** | **26.2%** | **39.2%** | gm_unit (extracted) |
-| tune range to spare at codes 0 and 63 (ours) | >= 5% each | 45.4%, 60.8% | 108.1%, 8.2% | 9.9%, 107.3% | 81.0%, 54.0% | gm_unit (extracted) |
-| largest Gm step a code (ours) | <= 1.8% | 1.41% | 1.33% | 1.38% | **1.84%** | gm_unit (extracted; at code 1, 1.61% at the calibrated code 38) |
-| output resistance x Gu (ours) | >= 200 | 395 | 330 | 400 | 390 | gm_unit (extracted) |
-| branch bias I/Gu (ours) | <= 0.2 V | 0.164 | 0.156 | 0.171 | 0.163 | gm_unit (extracted) |
-| replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.80%, sigma 0.84% (-4.38 to -0.89%) | | | | gm_ratio tt, mismatch, extracted (its known answer: Cr x 1.05 moves the reading by -4.78% in every sample) |
+| unit noise factor at 30 kHz, 160 kHz, 1 MHz (ours) | <= 5 at tt, ss_hot | **5.71**, 4.50, 4.35 | **5.40**, 4.05, 3.89 | 5.66, 4.58, 4.45 (not judged) | 12.28, 10.59, 10.56 (not judged) | gm_unit (extracted) |
+| unit Gm against input CM (ours) | <= 0.5%/100 mV | **1.28** | **1.56** | **5.52** | 0.25 | gm_unit (extracted) |
+| unit Gm at vcm1 against vcm2 (ours) | <= 0.5% | 0.21% | 0.33% | 0.41% | 0.03% | gm_unit (extracted) |
+| unit Gm 0.1 us after a 90 mV CM step (ours) | <= 0.5% | **16.3%** | **13.3%** | **26.0%** | **37.6%** | gm_unit (extracted) |
+| tune range to spare at codes 0 and 63 (ours) | >= 5% each | 44.1%, 60.2% | 105.9%, 7.9% | 9.2%, 106.3% | 79.0%, 53.4% | gm_unit (extracted) |
+| largest Gm step a code (ours) | <= 1.8% | 1.39% | 1.30% | 1.36% | **1.81%** | gm_unit (extracted; the step is largest at the lowest codes) |
+| output resistance x Gu (ours) | >= 200 | 364 | 307 | 369 | 358 | gm_unit (extracted) |
+| branch bias I/Gu (ours) | <= 0.2 V | 0.159 | 0.151 | 0.167 | 0.159 | gm_unit (extracted) |
+| replica-to-shaper Gm ratio error, 30 samples | reported | mean -2.49%, sigma 0.78% (-4.12 to -0.90%) | | | | gm_ratio tt, mismatch, extracted (its known answer: Cr x 1.05 moves the reading by -4.78% in every sample) |
 | comparator offset, 30 samples | reported | sigma 0.86 mV (-1.77 to 1.63 mV) | | | | cmp_offset tt, mismatch |
 | search against the channel model's replica: 548 cases, 54 abort and reset scenarios | 0 failures | 0 | | | | sar_bench (`make sar-bench`; no corners) |
 | outputs unknown after reset, 220 samples | 0 | 0 | | | | sar_reset (`make sar-reset`; no corners) |
 | search through the stock flow: worst setup, hold slack; routing violations | >= 0 ns, >= 0 ns; 0 | 148.72 ns (slow), 0.135 ns (fast); 0 | | | | sar_flow: the cells' slow and fast corners, RC 11% up and down, 5% derate |
-| model against transistors: tp at codes 0, 16, 32, 48, 63 (10 fC step into Cz), largest difference | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: the model refuses codes 61 to 63 and misses by 6.9% at code 16, 26% at 48, where node 2's cmfb runs out of range | model (the model against the shaper and tune DAC, extracted units and cmfbs) |
-| code the model's search ends on; its peaking time there at 10 fC | - | 33; 0.998 us | 62; 1.004 us | 13; 1.015 us | 54 (the channel: 38); not held to the transistors | model (model) |
-| full-range linearity, 0 to 40 fC in 1 fC steps at that code | reported | 0.046% | 0.077% | 0.054% | | model (model: a3 only, node 1's CM step left out) |
-| worst calibrated tp error, 2000 searches with the comparator's noise | reported | 1.23% (codes 32, 33) | 0.36% (62) | 1.54% (13, 14) | | model (model; decision noise 193, 202, 196 uV rms) |
-| calibrated peaking time under mismatch, 30 samples | 0.95 to 1.05 us | 0.964 to 1.002 us (mean 0.978, 3 sigma 0.028 us) | | | | model_mismatch tt, mismatch (model fed by gm_ratio and cmp_offset of each sample, extracted units and cmfbs) |
+| model against transistors: tp at codes 0, 16, 32, 48, 63 (10 fC step into Cz), largest difference | <= 3% | 0.36% | 2.09% | 0.65% | **83.3%**: +11.0, -1.2, -9.3, -82.0 and -83.3% at the five codes, where node 2's cmfb runs out of range as the code rises | model (the model against the shaper and tune DAC, extracted units and cmfbs) |
+| code the model's search ends on; its peaking time there at 10 fC | - | 33 (the channel: 32); 0.995 us | 62; 1.007 us | 13; 1.010 us | 54 (the channel: 37); not held to the transistors | model (model) |
+| full-range linearity, 0 to 40 fC in 1 fC steps at that code | reported | 0.042% | 0.054% | 0.051% | | model (model: a3 only, node 1's CM step left out) |
+| worst calibrated tp error, 2000 searches with the comparator's noise | reported | 0.89% (codes 32, 33) | 0.73% (62) | 0.99% (13, 14) | | model (model; decision noise 193, 202, 197 uV rms) |
+| calibrated peaking time under mismatch, 30 samples | 0.95 to 1.05 us | 0.960 to 0.997 us (mean 0.980, 3 sigma 0.027 us) | | | | model_mismatch tt, mismatch (model fed by gm_ratio and cmp_offset of each sample, extracted units and cmfbs) |
 
 The channel bench (benches/channel.py: the operating point in steps, then benches/channel.sp: a 20 fC
 pulse at code 32 after the start-up has settled, reset release, calibration, then 40, 32, 24, 16, 8 and
-2 fC 25 us apart, 198 us in all) took 33 minutes at tt on the extracted blocks (`signoff sim`, with
-three other benches sharing the machine: 34 s for the front end's operating point, 10 s for the
-replica's, 1.7 minutes for the whole channel's, then 31 for the transient); on Magic's unmerged netlist
-and the default solver in the blocks' other decks it took 81. On the merged netlist the 40 fC pulse at
-ss_cold peaks at 1.368 us against 1.255 on the unmerged one, where the other charges and corners agree
-within 1.4% (doc/failures.md, the drawn blocks in the channel).
+2 fC 25 us apart, 198 us in all) took 52 to 67 minutes a corner on the extracted blocks in make check on
+311a97c, with the machine's eight cores all busy (about 7 minutes of operating points in steps, then the
+transient). The design failure notes (the drawn blocks in the channel) compare it on Magic's unmerged
+netlist, on an earlier unit.
 
 ![The channel at tt: output and code against time; peaking time against charge at the four corners](doc/channel.png)
 
@@ -127,16 +123,19 @@ nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench 
 `make channel-load` runs the channel at tt at both ends (schematic): at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
 
 Where the channel stands: with both blocks extracted, the search calibrates at every corner within its
-62 cycles and power at tt is 0.671 mW, but the peaking time is up to 6.5% long at 2 fC (ss_hot) and grows
-with the charge (to 1.053 us at tt and 1.368 us at ss_cold at 40 fC), so peaking_time and INL are missed
-as they were on the schematic, and the largest tune step a code is 1.84% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2 and the unit's Gm after node 1's
-common-mode step (gm_cm_step_pct); a lower threshold of node 1's common-mode sink was tried and not kept.
-The three attempts and the analysis are in doc/failures.md and the rows stand in signoff/pending. The
-channel model finds the search's code at tt, ss_hot and ff_cold where the transistor channel does (33,
-62, 13), and it found a fault that the unit benches could not see: the shaper's common-mode loops leave
-its nodes tens of mV off vcm1 and vcm2 across the codes, and at ss_cold node 2 falls as its loop's control nears its floor: 16
-mV under vcm2 at code 32, 55 mV at the calibrated 38, at 0.19 V at code 48 (design review M2). The search's bench, reset test
-and stock-flow run pass.
+62 cycles and power at tt is 0.743 mW, and the unit's HD3 is met at every corner and crossing, but the
+peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with the charge (to 1.068 us at tt and 1.388 us
+at ss_cold at 40 fC), so peaking_time and INL are missed as they were on the schematic, and the largest
+tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2
+and the unit's Gm after node 1's common-mode step (gm_cm_step_pct); a lower threshold of node 1's
+common-mode sink was tried and not kept, and the unit's mended drain loop made the peaking time at tt
+and the INL at ss_hot and ss_cold grow (1.053 us, 1.33% and 1.14% before). The attempts and the analysis
+are in doc/failures.md and the rows stand in signoff/pending. The channel model finds the search's code
+at ss_hot and ff_cold where the transistor channel does (62, 13) and one code off at tt (33 against 32),
+and it found a fault that the unit benches could not see: the shaper's common-mode loops leave its nodes
+tens of mV off vcm1 and vcm2 across the codes, and at ss_cold node 2 falls as its loop's control nears
+its floor: 12 mV under vcm2 at code 32, at 0.31 V at code 48 and 0.16 V at code 63 (design review M2).
+The search's bench, reset test and stock-flow run pass.
 
 ## Channel model
 
@@ -157,11 +156,12 @@ own header, so the model sees that sample's draws, and gives the calibrated peak
 
 What the model leaves out is listed: node 1's common-mode step and the unit's Gm after it (the cause of
 the channel's peaking time growing with charge), and the shaper beyond its common-mode loops' range. At
-ss_cold node 2's cmfb runs out of range as the code rises (55 mV under vcm2 at the calibrated 38, 0.19 V at
-code 48 against 0.40 V), and the units at the shaper's levels stop being transconductors: the model
-refuses codes 61 to 63, misses the transistor shaper by 6.7 to 26% at codes 16 to 48, and its search ends
-on 54 where the channel's ends on 38, so model_agreement is not measured at ss_cold (design review M2,
-signoff/pending).
+ss_cold node 2's cmfb runs out of range as the code rises (12 mV under vcm2 at code 32, 0.31 V at code 48
+and 0.16 V at code 63 against 0.40 V), and the units at the shaper's levels stop being transconductors:
+the model misses the transistor shaper by +11.0, -1.2, -9.3, -82.0 and -83.3% at codes 0, 16, 32, 48 and
+63, and its search ends on 54 where the channel's ends on 37, so model_agreement is missed at ss_cold
+(design review M2, signoff/pending). There the transistor shaper's own reference is a 20 us transient's
+point on node 1's slow common-mode settling, not a rest (the design failure notes, channel model).
 
 ![tp against DAC code at the four corners: model and transistors](doc/tp_code.png)
 
@@ -181,8 +181,8 @@ parallel fingers into one multi-finger device with the junction areas summed (th
 fingers as 52 devices, the cmfb's 55 as 20); every capacitor and resistor stripe is kept as Magic wrote
 it. signoff/lugsail.toml names the result as each block's `extracted` netlist, which `signoff` matches
 against the schematic before any bench runs. The merged unit gives the same Gm as Magic's netlist over
-all 64 codes (within 3e-6 at tt) and HD3 within 0.3 dB; the channel's transient takes 31 minutes at tt
-against 75.
+all 64 codes (within 3e-6 at tt) and HD3 within 0.3 dB; on an earlier unit the channel's transient took
+31 minutes at tt on it against 75 on Magic's netlist.
 
 Matching and ties:
 - Unit: the triode pair's series halves in one row ABBA (xtp1 xtn1 xtn2 xtp2) between dummies, the
@@ -202,7 +202,7 @@ Matching and ties:
 
 | drawn block | size | `signoff run` | area_um2 | wiring_fF | own row (extracted) |
 |---|---|---|---|---|---|
-| transconductor | 141.0 x 209.8 um | DRC clean, LVS match (`signoff run signoff/transconductor.toml --only drc,lvs,pex`) | 29587 | 1399 | unit_gm: 2.629 uS at tt (2.38 to 2.90) |
+| transconductor | 105.2 x 217.5 um | SIGNOFF PASS (`make check` on 311a97c): DRC clean, LVS match | 22893 | 1470 | unit_gm: 2.634 uS at tt (2.38 to 2.90) |
 | cmfb | 202.4 x 67.9 um | SIGNOFF PASS (`make check`): DRC clean, LVS match | 13745 | 1360 | sense_offset: -0.0005 to -0.0001 mV at the four corners (+-1) |
 
 | unit_alone, extracted (schematic) | tt | ss_hot | ff_cold | ss_cold |
@@ -244,15 +244,12 @@ installed):
 `signoff` is the project's sign-off tool and a tool this project needs (`signoff help`). Only a last
 line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending with its reason, and is not a sign-off. CI (.ci/run) runs `make check` on a clean clone.
-On this machine (8 cores), before the model and the search's benches, a clean clone's .ci/run with
-../shared read-only beside it took 46 and 49 minutes. The model's benches add about 40 minutes of the
-machine's time: a clean clone of an earlier commit of this work (c73cdb3) had run every bench of
-signoff/lugsail.toml in about 90 minutes (the channel's four corners side by side 45 minutes, then the
-model_mismatch samples at 8 minutes each on the loaded machine, then the model bench at the four corners),
-when its faults stage was stopped: that commit judged the Cr fault on the row's 30 samples, over an hour
-on the two cores a fault gets. The committed configuration judges it on two samples and runs
-model_mismatch on the replica's equation (about 4 minutes a sample); its whole run has not been timed.
-It ends SIGNOFF OPEN with every failing row in signoff/pending.
+On this machine (8 cores), a clean clone of 311a97c's .ci/run with ../shared read-only beside it and an
+empty HOME took 98 minutes (583 core-minutes): signoff/lugsail.toml's spec stage 85 minutes (the
+channel's four corners side by side, 52 to 67 minutes each; gm_ratio about 2 minutes a sample, cmp_offset
+under a minute, model_mismatch 3.5 minutes; the model bench, which the rows' order starts last, 25 to 30
+minutes a corner), then its faults 11 minutes (the Cr fault's two model_mismatch samples, clean and
+planted), and the other configurations about 2 minutes. It ends SIGNOFF OPEN with every failing row in signoff/pending.
 
 Outside CI:
 

@@ -85,8 +85,7 @@ transistors) were run once with each block's shortest bench and are in doc/cross
 ## Results
 
 Unless a row says otherwise, every figure is from `make check`'s `signoff run signoff/lugsail.toml` on a
-clean clone of c73cdb3 on this machine, whose benches ran in full; the mismatch row is from `signoff sim
-signoff/lugsail.toml model_mismatch --samples 30` on the committed bench. "Extracted" means the unit transconductor and the
+clean clone of 311a97c on this machine; the circuits are the same now. "Extracted" means the unit transconductor and the
 cmfb are simulated as Magic's capacitance extraction with their parallel fingers merged (`make
 extracted`), with the rest of the circuit on its schematic. "Schematic" means that the bench holds no drawn
 block. "Model" means the channel model (lugsail/model.py) on parameters that its benches read from
@@ -95,28 +94,28 @@ specification's ("Binding rows") unless marked "ours".
 
 | figure | limit | tt | ss_hot | ff_cold | ss_cold | run, source |
 |---|---|---|---|---|---|---|
-| code after calibration | - | 33 | 62 | 13 | 38 | channel, extracted |
-| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.013 to 1.053 us** | **1.065 to 1.132 us** | **1.036 to 1.128 us** | **0.991 to 1.368 us** | channel, extracted |
-| peaking time at the reset code 32, 20 fC, before calibration | reported | 1.042 us | 1.576 us | 0.816 us | 1.269 us | channel, extracted |
+| code after calibration | - | 32 | 62 | 13 | 37 | channel, extracted |
+| peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.023 to 1.068 us** | **1.061 to 1.130 us** | **1.030 to 1.132 us** | **1.025 to 1.388 us** | channel, extracted |
+| peaking time at the reset code 32, 20 fC, before calibration | reported | 1.039 us | 1.565 us | 0.817 us | 1.307 us | channel, extracted |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel, extracted |
-| INL, 0 to 40 fC | <= 1% of full scale | 0.10% | **1.33%** | 0.10% | **1.14%** | channel, extracted |
-| gain | reported, near 5 mV/fC | 4.50 mV/fC | 4.02 mV/fC | 4.99 mV/fC | 3.79 mV/fC | channel, extracted |
-| residual 25 us after 40 fC | reported | -0.61 mV | -1.70 mV | -0.69 mV | -0.51 mV | channel, extracted |
-| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.671 mW | 0.598 mW | 0.899 mW | 0.510 mW | channel, extracted |
-| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc (stretch -50) | -50.95 dBc | -48.25 dBc | -48.21 dBc | -43.94 dBc | gm_hd3, extracted |
-| HD3 with the subthreshold pair off less on, Gm matched | >= 10 dB at tt | **-0.91 dB** (Gm matched 0.014%) | | | | gm_compensation, extracted |
-| ENC with the diode | <= 400 e at tt and ss_hot (stretch 250 at tt) | 254.1 e | **479.1 e** | | | enc, extracted, from .noise |
-| ENC parts: CSA, parallel, shaper, other | reported | 129.0, 129.7, 169.1, 49.7 e | 173.3, 395.2, 182.8, 99.5 e | | | enc, extracted, the same .noise run |
+| INL, 0 to 40 fC | <= 1% of full scale | 0.12% | **1.50%** | 0.16% | **1.93%** | channel, extracted |
+| gain | reported, near 5 mV/fC | 4.50 mV/fC | 4.01 mV/fC | 5.00 mV/fC | 3.86 mV/fC | channel, extracted |
+| residual 25 us after 40 fC | reported | -0.62 mV | -1.73 mV | -0.69 mV | -0.51 mV | channel, extracted |
+| power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.743 mW | 0.665 mW | 0.984 mW | 0.567 mW | channel, extracted |
+| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc (stretch -50) | -51.71 dBc | -50.57 dBc | -48.77 dBc | -43.57 dBc | gm_hd3, extracted; met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff, -43.57 dBc at worst (hd3_crossings) |
+| HD3 with the subthreshold pair off less on, Gm matched | >= 10 dB at tt | **-0.73 dB** (Gm matched 0.016%) | | | | gm_compensation, extracted |
+| ENC with the diode | <= 400 e at tt and ss_hot (stretch 250 at tt) | 252.8 e | **478.4 e** | | | enc, extracted, from .noise |
+| ENC parts: CSA, parallel, shaper, other | reported | 129.3, 129.6, 167.1, 50.0 e | 173.8, 395.7, 179.1, 99.7 e | | | enc, extracted, the same .noise run |
 | CSA loop phase margin | >= 55 deg | 81.0 deg | 84.6 deg | 81.2 deg | 80.2 deg | csa_loop, schematic |
-| common-mode loops, the lowest of four | >= 50 deg | 66.7 deg | 79.3 deg | 61.3 deg | 88.0 deg | cmfb_loop, extracted |
+| common-mode loops, the lowest of four | >= 50 deg | 66.3 deg | 74.6 deg | 60.9 deg | 83.5 deg | cmfb_loop, extracted |
 | bias error after a supply ramp | <= 10% | 0.45% | 0.84% | 0.17% | 0.76% | startup, extracted |
-| replica-to-shaper Gm ratio error, 30 samples | reported | sigma 0.84% (mean -2.80%) | | | | gm_ratio, extracted, mismatch |
+| replica-to-shaper Gm ratio error, 30 samples | reported | sigma 0.78% (mean -2.49%) | | | | gm_ratio, extracted, mismatch |
 | comparator offset, 30 samples | reported | sigma 0.86 mV | | | | cmp_offset, schematic, mismatch |
-| calibrated peaking time under mismatch, 30 samples (peaking_time_mismatch) | 0.95 to 1.05 us | 0.964 to 1.002 us (mean 0.978, 3 sigma 0.028 us) | | | | model_mismatch, model fed by gm_ratio (extracted) and cmp_offset of each sample |
-| model against transistors, tp at codes 0, 16, 32, 48, 63 (model_agreement) | <= 3% | 0.39% | 2.74% | 0.68% | **not measured**: codes 61 to 63 refused, 6.9% at code 16 (node 2's cmfb out of range) | model: model against the shaper and tune DAC, extracted |
-| code and tp (10 fC) after the model's search | - | 33, 0.998 us | 62, 1.004 us | 13, 1.015 us | 54 (channel 38), not held to the transistors | model, model |
-| full-range linearity, 0 to 40 fC in 1 fC steps (model_inl) | reported | 0.046% | 0.077% | 0.054% | | model, model (a3 only) |
-| worst calibrated tp error, 2000 searches with the comparator's noise (model_calibration) | reported | 1.23% | 0.36% | 1.54% | | model, model |
+| calibrated peaking time under mismatch, 30 samples (peaking_time_mismatch) | 0.95 to 1.05 us | 0.960 to 0.997 us (mean 0.980, 3 sigma 0.027 us) | | | | model_mismatch, model fed by gm_ratio (extracted) and cmp_offset of each sample |
+| model against transistors, tp at codes 0, 16, 32, 48, 63 (model_agreement) | <= 3% | 0.36% | 2.09% | 0.65% | **83.3%** (node 2's cmfb out of range as the code rises) | model: model against the shaper and tune DAC, extracted units and cmfbs |
+| code and tp (10 fC) after the model's search | - | 33 (channel 32), 0.995 us | 62, 1.007 us | 13, 1.010 us | 54 (channel 37), not held to the transistors | model, model |
+| full-range linearity, 0 to 40 fC in 1 fC steps (model_inl) | reported | 0.042% | 0.054% | 0.051% | | model, model (a3 only) |
+| worst calibrated tp error, 2000 searches with the comparator's noise (model_calibration) | reported | 0.89% | 0.73% | 0.99% | | model, model |
 | search's self-checking bench: 548 Gm/C cases from the model's replica, 54 abort and reset scenarios (logic_bench) | 0 failures | 0 | | | | sar_bench, Icarus |
 | reset test, unknown outputs, 220 samples (logic_reset) | 0 | 0 | | | | sar_reset, Icarus |
 | setup and hold slack, 5% derate (logic_setup, logic_hold) | >= 0 ns | 148.72 ns (slow), 0.135 ns (fast) | | | | sar_flow: the stock OpenROAD flow, the cells' slow and fast corners |
@@ -125,9 +124,9 @@ specification's ("Binding rows") unless marked "ours".
 Our own rows (signoff/lugsail.toml) hold the servo, DAC buffer and shaper loops at 45 degrees or more
 (68.2 degrees or more at every corner), the CSA's headroom, the unit's noise factor, its Gm against common
 mode and its tuning range; the README's results table gives each of them at every corner. Of these, the
-unit's noise factor at 30 kHz (5.82 at tt against 5), its Gm against input common mode (1.41%/100 mV at tt
-against 0.5), its Gm 0.1 us after a common-mode step (19.2% at tt against 0.5) and the largest tune step
-(1.84% at ss_cold against 1.8) are missed.
+unit's noise factor at 30 kHz (5.71 at tt against 5), its Gm against input common mode (1.28%/100 mV at tt
+against 0.5), its Gm 0.1 us after a common-mode step (16.3% at tt against 0.5) and the largest tune step
+(1.81% at ss_cold against 1.8) are missed.
 
 The peak detector's load moves the peaking time at tt by about +-0.6% (`make channel-load`, on the
 schematic before the blocks were drawn: 1.011 to 1.052 us at 50 fF a side, 1.024 to 1.064 us at 150 fF,
@@ -135,34 +134,35 @@ code 31 at both), which calibration does not see because the replica carries the
 
 ### Sweeps
 
-These are make targets outside CI, at tt process and supply, with the transconductor and cmfb extracted.
+These are make targets outside CI, at tt process and supply, with the transconductor and cmfb extracted
+(both sweeps run on 8649768, whose circuits are those of the results table's run).
 
 HD3 of one unit at 1 MHz against the differential amplitude (`make hd3-sweep`: `signoff sim
 signoff/lugsail.toml gm_hd3 --corner tt --at vpp=0.1,0.2,0.3,0.4,0.5 --at sub_en=0,1`). Each state has
-its own vtune at the calibration target (0.7097 V with the pair on, 0.7219 V off), as in gm_compensation.
+its own vtune at the calibration target (0.7086 V with the pair on, 0.7210 V off), as in gm_compensation.
 
 | Vpp | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 |
 |---|---|---|---|---|---|
-| sub_en high (dBc) | -77.21 | -64.86 | -57.20 | -50.95 | -43.73 |
-| sub_en low (dBc) | -79.57 | -67.03 | -58.94 | -51.86 | -42.65 |
+| sub_en high (dBc) | -77.67 | -65.36 | -57.78 | -51.71 | -45.38 |
+| sub_en low (dBc) | -79.28 | -66.83 | -58.97 | -52.45 | -45.20 |
 
-The pair on is 0.9 to 2.4 dB worse than off up to 0.4 Vpp and 1.1 dB better at 0.5 Vpp, so the
+The pair on is 0.7 to 1.6 dB worse than off up to 0.4 Vpp and 0.2 dB better at 0.5 Vpp, so the
 compensation row's 10 dB is far off at every amplitude, not only at 0.4 Vpp.
 
 ENC against temperature (`make enc-sweep`: `signoff sim signoff/lugsail.toml enc --corner tt --at
 temp=0,15,25,40,55,70,85`). The diode's leakage follows the temperature, and each run calibrates its own
-code (21 at 0 C to 44 at 85 C).
+code (20 at 0 C to 44 at 85 C).
 
 | temperature (C) | 0 | 15 | 25 | 40 | 55 | 70 | 85 |
 |---|---|---|---|---|---|---|---|
-| ENC (e) | 249.3 | 251.4 | 254.1 | 262.4 | 282.7 | 337.0 | 488.7 |
-| CSA (e) | 122.8 | 126.6 | 129.0 | 133.1 | 138.3 | 148.5 | 186.9 |
-| parallel (e) | 123.7 | 127.0 | 129.7 | 140.4 | 169.3 | 241.4 | 407.4 |
-| shaper (e) | 172.3 | 169.5 | 169.1 | 169.3 | 170.3 | 170.7 | 170.2 |
-| other (e) | 45.6 | 47.9 | 49.7 | 52.5 | 55.9 | 64.1 | 94.6 |
+| ENC (e) | 248.2 | 250.1 | 252.8 | 261.1 | 281.5 | 336.0 | 487.5 |
+| CSA (e) | 123.3 | 126.9 | 129.3 | 133.4 | 138.5 | 148.7 | 186.7 |
+| parallel (e) | 124.4 | 126.7 | 129.6 | 140.3 | 169.2 | 241.3 | 406.7 |
+| shaper (e) | 169.8 | 167.6 | 167.1 | 167.2 | 168.2 | 168.6 | 168.8 |
+| other (e) | 45.6 | 48.2 | 50.0 | 52.7 | 56.1 | 64.3 | 94.5 |
 
 The parallel noise (the diode's leakage and the reset device Mf, which gives twice the 2qI of the current
-it carries) grows from 130 e at 25 C to 407 e at 85 C. At tt process and 85 C the total is 488.7 e,
+it carries) grows from 130 e at 25 C to 407 e at 85 C. At tt process and 85 C the total is 487.5 e,
 above the 400 e limit and higher than at ss_hot. The specification judges ENC at typical and at slow and
 85 C only, so this is no row of its own, but it has the same cause as the miss at ss_hot.
 
@@ -175,13 +175,13 @@ doc/channel.png: the channel runs at the four corners of the results table (extr
 ![Each test charge's pulse at tt after calibration, from its start; and near the peak, each over its own peak](pulses.png)
 
 doc/pulses.png: the channel run at tt of the results table (extracted). The peak moves later with the
-charge, from 1.013 us at 2 fC to 1.053 us at 40 fC.
+charge, from 1.023 us at 2 fC to 1.068 us at 40 fC.
 
 ![The search at tt: trial code and the replica's held difference at each decision](calibration.png)
 
 doc/calibration.png: the same run. The trial codes are 32, 48, 40, 36, 34 and 33, with held differences
-of -2.75, 41.0, 18.3, 7.54, 2.33 and -0.23 mV; every answer agrees with the sign of the held difference,
-and the result is 33 after 62 cycles (enable at 28.0 us, done at 59.0 us).
+of -2.26, 41.5, 18.8, 8.03, 2.82 and 0.26 mV; every answer agrees with the sign of the held difference,
+and the result is 32 after 62 cycles (enable at 28.0 us, done at 59.0 us).
 
 ![HD3 of one unit against amplitude, sub_en high and low](hd3_amplitude.png)
 
@@ -194,8 +194,8 @@ doc/enc_temperature.png: `make enc-sweep` (extracted, an estimate from .noise).
 ![tp against DAC code at the four corners, model (lines) and transistors (circles)](tp_code.png)
 
 doc/tp_code.png: the model bench at the four corners (model; the transistor shaper extracted). At ss_cold
-node 2's common-mode loop runs out of range as the code rises; the model refuses codes 61 to 63 and
-misses the transistors by 6.7 to 26% at codes 16 to 48.
+node 2's common-mode loop runs out of range as the code rises, and the model misses the transistors by
+up to 83% at codes 48 and 63.
 
 ![The unit transconductor's layout, 105.2 x 217.5 um](transconductor_layout.png)
 
@@ -210,27 +210,30 @@ once.
 These are the rows of signoff/pending. Until every binding row is met, or shown out of reach by analysis
 and three recorded attempts, no release is cut. The attempts and analyses are in doc/failures.md.
 
-- Peaking time after calibration is missed at every corner (1.013 to 1.053 us at tt, up to 1.368 us at
+- Peaking time after calibration is missed at every corner (1.023 to 1.068 us at tt, up to 1.388 us at
   ss_cold at 40 fC). It is slow at 2 fC from the replica's tracking of node 2, and it grows with the charge
-  because node 1's common-mode step lowers the unit's Gm.
-- INL is missed at ss_hot (1.33%) and ss_cold (1.14%), for the same cause as the peaking time.
-- The subthreshold pair takes HD3 0.91 dB the wrong way at tt instead of improving it by 10 dB. It was
+  because node 1's common-mode step lowers the unit's Gm. With the unit's mended drain loop it grew at tt,
+  and at 40 fC at ff_cold and ss_cold (1.053, 1.128 and 1.368 us before).
+- INL is missed at ss_hot (1.50%) and ss_cold (1.93%), for the same cause as the peaking time; it grew
+  from 1.33 and 1.14% with the mended drain loop.
+- The subthreshold pair takes HD3 0.73 dB the wrong way at tt instead of improving it by 10 dB. It was
   sized for a slower drain loop and is not retuned yet.
-- ENC is 479.1 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.
+- ENC is 478.4 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.
 - The model does not follow the transistor shaper at ss_cold, where node 2's common-mode loop runs out
-  of range as the code rises (55 mV low at the calibrated code 38, 0.19 V at code 48 against 0.40 V): it
-  refuses codes 61 to 63 and misses by 6.7 to 26% at codes 16 to 48. model_agreement is met at tt,
-  ss_hot and ff_cold and not measured at ss_cold. The shaper's common-mode loops also leave its nodes
-  tens of mV off vcm1 and vcm2 across the codes at every corner (+64 mV at ss_hot code 0).
+  of range as the code rises (0.31 V at code 48 and 0.16 V at code 63 against 0.40 V): it misses by up to
+  83% (model_agreement, met at tt, ss_hot and ff_cold). There the transistor shaper's reference is a 20 us
+  transient's point on node 1's slow common-mode settling. The shaper's common-mode loops also leave its
+  nodes tens of mV off vcm1 and vcm2 across the codes at every corner.
 - The model leaves out node 1's common-mode step and the unit's Gm after it, so its linearity and
   calibration record are the small-signal shaper's with a3.
 - The search's self-checking bench does not catch a synchroniser one flop short (it moves done by a
   cycle, within the limit).
-- Our own rows missed: the unit's noise factor at 30 kHz (5.82 at tt, 5.55 at ss_hot), its Gm against
-  input common mode, its Gm after a common-mode step, and the largest tune step at ss_cold (1.837%).
-- At the crossings: HD3 is -39.37 dBc at x_ff_hot_low and -40.94 at x_fs_hot_low against -43; the tune
-  window misses the Gm target at x_ff_wcs and leaves 1.6% at x_ss_bcs against 5%; the CSA's headroom is
-  0.1918 to 0.1925 V against 0.2 V hot at 1.08 V with fast NMOS.
+- Our own rows missed: the unit's noise factor at 30 kHz (5.71 at tt, 5.40 at ss_hot), its Gm against
+  input common mode, its Gm after a common-mode step, and the largest tune step at ss_cold (1.806%).
+- At the crossings: HD3 is met at all twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and
+  ff (-43.57 dBc at worst, signoff/hd3_crossings.toml); the tune window misses the Gm target at x_ff_wcs
+  (7.1% below code 0) and leaves 1.4% at x_ss_bcs against 5%; the CSA's headroom is 0.1918 to 0.1925 V
+  against 0.2 V hot at 1.08 V with fast NMOS.
 - The peak detector's load tolerance moves the peaking time by about +-0.6%, which calibration does not
   see.
 - A loop bench of the unit's drain regulation and triode-drain common-mode loop at every corner is not

@@ -178,6 +178,21 @@ peaking 2.15 at tt, 2.13 at ff_cold, 1.64 at ss_hot and 1.58 at ss_cold against 
 the target against 6.91% (gm_unit, extracted both); gm_cm_step_pct at x_ss_bcs 25.6% against 17.6%,
 while it fell at every sign-off corner.
 
+**The mended unit made the channel's listed misses grow (make check on 311a97c, channel, extracted).**
+With the drain loop above, the search ends on code 32 at tt (33 before: the last decision, at code 33,
+held +0.26 mV where it held -0.23), 62 at ss_hot, 13 at ff_cold and 37 at ss_cold (38). The peaking
+time reads 1.023 to 1.068 us at tt (1.013 to 1.053 before), 1.061 to 1.130 at ss_hot (1.065 to 1.132),
+1.030 to 1.132 at ff_cold (1.036 to 1.128) and 1.025 to 1.388 at ss_cold (0.991 to 1.368); INL 0.12,
+1.50, 0.16 and 1.93% (0.10, 1.33, 0.10 and 1.14). Cause, as far as traced: the growth with charge is
+node 1's common-mode step lowering the unit's Gm (the peaking_time row's cause). gm_cm_step_pct, read
+0.1 us after the step, fell at every sign-off corner (16.3% at tt against 19.2), but the Gm's mean
+deficit over the 0.3 us after the step, which a pulse's peak integrates, rose at tt and ff_cold: 15.93%
+against 15.46 at tt, 23.05 against 22.38 at ff_cold, 11.53 against 11.74 at ss_hot (scratch runs of gm_unit's step deck on
+the extracted unit), with the drain loop's closed-loop peaking (2.15 against 1.94 at tt). With the
+common-mode amplifier's mirror back at 1/4 um the deficit read 15.58, 11.47 and 22.57, and
+gm_cm_pct_per_100mv 1.42%/100 mV at tt against 1.41 listed (scratch, unit only; the channel was not run
+on it). Not mended: the rows stand in signoff/pending with these figures.
+
 **The shaper's loop benches found an unstable operating point at ss_cold.** With the new unit, ngspice's
 first DC solution of the shaper in gm_loop had node 1 at 0.16 V with its cmfb's control at 0.055 V, and
 in cmfb_loop's node-1 deck node 1 at 0.42 V: gm_loop read 74.0 deg at a unity-gain frequency of 0.119 MHz
@@ -599,8 +614,10 @@ finds its operating point once by the transient and gives it to its four analyse
 first (benches/gm_ratio.py; 2.1 minutes at tt, the ratio 0.001% above the deck's own at tt and in two
 samples); cmp_offset finds the flip with a coarse ramp (24 decisions of 0.5 mV) and measures it with a
 fine one at the old 0.04 mV steps and 10 ns largest steps (25 s a sample against 142; the offsets of
-seven samples and the nominal within 0.00006 mV of the old deck's); model_mismatch runs both as they
-now are.
+seven samples and the nominal within 0.00006 mV of the old deck's; sample 14, which stopped with
+'timestep too small' at 121 us on the 250-decision ramp with 10 ns steps (below), runs on the short
+ramps: all 30 samples give an offset in make check on 311a97c); model_mismatch runs both as they now are.
+make check on a clean clone of 311a97c then took 98 minutes (583 core-minutes; spec stage 85).
 
 **The merged netlist moves the channel's 40 fC peaking time at ss_cold.** On Magic's unmerged netlist
 (make check's run before the merge) the channel at ss_cold read 1.0016, 0.9996, 1.0384, 1.1279, 1.2546
@@ -660,6 +677,18 @@ point at five codes, interpolated): 0.39% at tt, 2.74% at ss_hot and 0.68% at ff
 at ss_cold it refuses codes 61 to 63, where the units are no transconductors, and still misses by +2.9,
 -6.9, -6.7 and -26.3% at codes 0, 16, 32 and 48, so the row is not measured there (make check's run on a
 clean clone of c73cdb3). The circuit's part, the common-mode loops' range, is open (design review M2).
+
+**At ss_cold the transistor shaper's reference is not at rest (model ss_cold, scratch runs on
+8649768's extracted unit).** Giving shaper_tp Newton's operating point from shaper_levels' (a .nodeset on
+every node) left tt's five peaking times within 0.00006 us but moved ss_cold's at codes 16 to 63: 1.5897,
+1.1842, 1.2712 and 0.7412 us against the bench's 1.4813, 1.1985, 1.0084 and 1.7711. Cause: at ss_cold node
+1's common-mode loop settles over hundreds of microseconds, so the bench's 20 us transient operating point
+is a point on the way: at code 16 a 300 us transient lands on Newton's point (node 2 at 0.4163 V against
+0.415 after 20 us), at codes 32 and 48 Newton's points hold for 200 us after a kick, and at code 63
+Newton's point (node 1 at 0.281 V) is unstable, a 1 mV kick sending node 1 to 0.39 V within 50 us, while
+transients of 20 to 300 us leave node 1 between 0.373 and 0.402 V. Not a fix: the bench keeps its 20 us
+point (model_agreement at ss_cold is open with the shaper's common-mode range, design review M2); the
+model's levels at ss_cold come from the same unsettled points.
 
 **cmp_offset with steps up to 10 ns lost a sample (model_mismatch tt, 30 samples).** The deck ran in a
 third of the time and gave every other sample's offset to 0.01 uV, but sample 14 stopped with "timestep
