@@ -11,6 +11,7 @@ import numpy as np
 
 from lugsail import measure, model_params, ngspice, tuning
 
+import enc  # .nodeset lines for a set of node voltages (benches/enc.py)
 import gm_hd3  # the unit's HD3 deck (benches/gm_hd3.py)
 import gm_unit  # the unit's noise deck (benches/gm_unit.py)
 
@@ -291,8 +292,7 @@ def gm_ratio_figures(corner):
     ngspice.run("\n".join([circuit, ".control", GM_RATIO_SETTLE, "op", "set filetype=ascii",
                            "write gm_ratio_op.raw", ".endc", ".end"]), corner.folder, "gm_ratio_op", minutes=20)
     nodes = ngspice.node_voltages(corner.folder / "gm_ratio_op.raw")
-    nodesets = [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodes.items())]
-    deck = "\n".join([circuit, "* the operating point of gm_ratio_op", *nodesets,
+    deck = "\n".join([circuit, enc.nodeset(nodes, "the operating point of gm_ratio_op"),
                       ".control", control.replace(GM_RATIO_SETTLE, GM_RATIO_NEWTON)])
     text = ngspice.run(deck, corner.folder, "gm_ratio", minutes=20)
     return ngspice.values(text, *GM_RATIO_FIGURES)
