@@ -216,9 +216,9 @@ and three recorded attempts, no release is cut. The attempts and analyses are in
   and at 40 fC at ff_cold and ss_cold (1.053, 1.128 and 1.368 us before).
 - INL is missed at ss_hot (1.50%) and ss_cold (1.93%), for the same cause as the peaking time; it grew
   from 1.33 and 1.14% with the mended drain loop. At ss_cold the unit's triode-drain common-mode amplifier
-  has no headroom (its tail is left 3 mV at 1.08 V), so a faster amplifier shortens the other corners but
-  not this one (scratch runs in the design failure notes); an amplifier whose range covers both ends is
-  the mend, not built.
+  has no headroom (its tail is left 3 mV at 1.08 V), so a faster amplifier shortens the 40 fC pulse at the
+  other corners but not at this one (scratch runs on the extracted unit, in the design failure notes); an
+  amplifier whose range covers both ends is the mend, not built.
 - The subthreshold pair takes HD3 0.73 dB the wrong way at tt instead of improving it by 10 dB. It was
   sized for a slower drain loop and is not retuned yet.
 - ENC is 478.4 e at ss_hot against 400 e, mostly the parallel noise of the reset device Mf.

@@ -194,32 +194,33 @@ gm_cm_pct_per_100mv 1.42%/100 mV at tt against 1.41 listed (scratch, unit only; 
 on it). Not mended: the rows stand in signoff/pending with these figures.
 
 **Winning the grown misses back through the triode-drain common-mode amplifier (not taken; scratch runs
-on 1ff0efc).** Where the
-deficit comes from (gm_unit's step deck on the extracted unit at tt, with the nodes of one unit
-printed): the drain loop carries the 90 mV step onto the triode drains within 40 ns (their common mode
-from 0.132 to 0.226 V), and the common-mode amplifier then moves cu by 0.3 V, slewing on about half of
-its 1 uA tail, since the shifts (W/L 192, weak inversion) need some 14 times their current for 90 mV
-more Vsg. At ss_cold that amplifier has no headroom: its inputs sit at the input common mode plus a
-PMOS Vsg (cc 0.779 V) and its tail is left 3 mV (ec 1.079 V at 1.08 V), so it runs on a fraction of its
-current. The unit of 462c9a8, drawn and extracted, in the present channel bench at ss_cold gives code
-38, 0.991 to 1.368 us and INL 1.14%, the figures before the mend: ss_cold's growth is the unit's, not
-the bench's (scratch run). Attempts (sizes patched into the extracted unit and its schematic; the Gm's
-mean deficit over 0.3 us after the step at tt, ss_hot, ff_cold and ss_cold, against 15.9, 11.5, 23.1
-and 31.1% on the present unit):
+on 1ff0efc).** Where the deficit comes from (gm_unit's step deck on the extracted unit at tt, with the
+nodes of one unit printed): the drain loop carries the 90 mV step onto the triode drains within 40 ns
+(their common mode from 0.132 to 0.226 V), and the common-mode amplifier then moves cu by 0.3 V, slewing
+on about half of its 1 uA tail, since the shifts (W/L 192, weak inversion) need some 14 times their
+current for 90 mV more Vsg. At ss_cold that amplifier has no headroom: its inputs sit at the input common
+mode plus a PMOS Vsg (cc 0.779 V) and its tail is left 3 mV (ec 1.079 V at 1.08 V), so it runs on a
+fraction of its current. The unit of 462c9a8, drawn and extracted, in the present channel bench at
+ss_cold gives code 38, 0.991 to 1.368 us and INL 1.14%, the figures before the mend: ss_cold's growth is
+the unit's, not the bench's (scratch run). Attempts (sizes patched into the extracted unit and its
+schematic; the Gm's mean deficit over 0.3 us after the step at tt, ss_hot, ff_cold and ss_cold, against
+15.9, 11.5, 23.1 and 31.1% on the present unit):
 (1) the amplifier's tail at 3 uA (xtac 24/2): 11.4, 9.9, 16.8 and 30.9%; HD3 met at the 22 corners of
-the crossings (-43.58 dBc at worst, ss, 1.08 V, 0 C), but the smaller offset raised the triode drains'
-common mode by 1.2 mV at tt, and the triode's noise with it (noise factor at 30 kHz 5.729 against 5.708).
+the crossings configurations (-43.58 dBc at worst, ss, 1.08 V, 0 C), but the smaller offset raised the
+triode drains' common mode by 1.2 mV at tt, and the triode's noise with it (noise factor at 30 kHz 5.729
+against 5.708). Not run in the channel: that scratch run at ss_cold ran out of ngspice's 15 minutes for
+its operating point, on a machine shared with a CI run.
 (2) the same with xsur 3.5% narrower than xsup, which holds that common mode (5.707 at tt, 5.392 at
 ss_hot, tune step 1.797% at ss_cold), HD3 met at the 22 corners (-43.55 dBc at worst), drawn (DRC clean,
-LVS match, 23058 um^2) and run in the channel
-at the four corners (scratch runs, extracted): tt code 32, 1.024 to 1.054 us, INL 0.12%, 0.766 mW;
-ss_hot 1.066 to 1.124 us, INL 1.42%; ff_cold 1.031 to 1.089 us, INL 0.08%; ss_cold code 37, 1.028 to
-1.411 us, INL 2.08%. ss_cold grew further, and gm_cm_pct_per_100mv rose at the hot crossings with fast
-NMOS (8.02%/100 mV at x_ff_hot_low against 7.27, 3.93 at x_sf_hot_low against 3.36).
+LVS match, 23058 um^2) and run in the channel at the four corners (scratch runs, extracted): tt code 32,
+1.024 to 1.054 us, INL 0.12%, 0.766 mW; ss_hot 1.066 to 1.124 us, INL 1.42%; ff_cold 1.031 to 1.089 us,
+INL 0.08%; ss_cold code 37, 1.028 to 1.411 us, INL 2.08%. ss_cold grew further, and gm_cm_pct_per_100mv
+rose at the hot crossings with fast NMOS (8.02%/100 mV at x_ff_hot_low against 7.27, 3.93 at
+x_sf_hot_low against 3.36).
 (3) the amplifier's pair at 16/1 um, for headroom at ss_cold: 15.1, 10.4, 22.0 and 25.8%, but
 gm_cm_pct_per_100mv 8.2 at ff_cold (5.5) and the noise factor 5.733 at tt; with a 2 uA tail as well, HD3
-at ss, 1.32 V, 0 C fell to -39.9 dBc (-54.7). (4) The current mirror at 6/8 um with the 3 uA tail:
-1.59%/100 mV at tt. None was taken.
+at ss, 1.32 V, 0 C fell to -39.9 dBc (-54.7). (4) The current mirror at 6/8 um with the 3 uA tail and the
+narrower xsur: 1.59%/100 mV at tt. None was taken.
 Analysis: the tail's current buys speed at tt, ss_hot and ff_cold, but not at ss_cold, where the
 amplifier's inputs and tail do not fit under 1.08 V; an NMOS pair would fit there, while at fast NMOS
 and 85 C cu runs down to 0.3 V, below such a pair's output range. The mend is an amplifier whose range
