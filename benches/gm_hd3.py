@@ -1,9 +1,11 @@
 """HD3 of one unit transconductor at the vtune that calibration would reach at this corner.
 
-0.4 Vpp differential at 1 MHz on the inputs (common mode vcm2), outputs held at vcm2 by 0 V sources,
-the output current difference analysed by a coherent FFT over the last four periods.
+0.4 Vpp differential at 1 MHz on the inputs, outputs held at vcm2 by 0 V sources, the output current
+difference analysed by a coherent FFT over the last four periods. The inputs sit at vcm2, as at G12 and
+G22, or with --inputs vcm1 at vcm1, as at the six G21 units (bench copies of either level).
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -17,14 +19,18 @@ F0 = 1e6
 AMPLITUDE = 0.2          # V peak, differential: 0.4 Vpp
 
 
-def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE):
-    """HD3 in dBc of the unit's output current at this vtune, for a differential peak amplitude in V."""
+def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE, inputs="vcm2"):
+    """HD3 in dBc of the unit's output current at this vtune, for a differential peak amplitude in V,
+    with the inputs' common mode at the level inputs names (vcm1 or vcm2)."""
+    if inputs not in ("vcm1", "vcm2"):
+        raise ngspice.SimulationError(f"inputs = {inputs}: expected vcm1 or vcm2")
+    hold = inputs.replace("vcm", "hold")
     deck = "\n".join([
         "* unit HD3", corner.preamble(), tuning.bias_block({"ib_replica"}),
         *tuning.unit_lines(vtune, sub_en),
         "vop outp hold2 0", "von outn hold2 0",
-        f"vip inp hold2 dc 0 sin(0 {amplitude / 2:g} {F0:g})",
-        f"vin inn hold2 dc 0 sin(0 {-amplitude / 2:g} {F0:g})",
+        f"vip inp {hold} dc 0 sin(0 {amplitude / 2:g} {F0:g})",
+        f"vin inn {hold} dc 0 sin(0 {-amplitude / 2:g} {F0:g})",
         ngspice.OPTIONS,
         ".save i(vop) i(von)",
         ".control", f"tran 2n {6 / F0:g} 0 2n",
@@ -35,7 +41,11 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE):
     return measure.hd3_dbc(time[keep], idiff[keep], F0)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--inputs", choices=("vcm1", "vcm2"), default="vcm2",
+                        help="the level that biases the inputs")
+    inputs = parser.parse_args(argv).inputs
     corner = ngspice.Corner()
 
     # the amplitude sweep's parameters (make hd3-sweep: --at vpp=...,sub_en=...)
@@ -49,7 +59,8 @@ def main():
     sub_en = level == 1.0
 
     vtune = tuning.target_vtune(corner, VTUNE_WINDOW, sub_en=sub_en)
-    print(f"hd3_dbc = {hd3(corner, vtune, sub_en=sub_en, amplitude=amplitude):.2f}")
+    name = "gm_hd3_tran" if inputs == "vcm2" else f"gm_hd3_tran_{inputs}"
+    print(f"hd3_dbc = {hd3(corner, vtune, sub_en, name, amplitude, inputs):.2f}")
     print(f"hd3_vtune_v = {vtune:.4f}")
     if vpp or "SIGNOFF_SUB_EN" in os.environ:
         print(f"hd3_vpp = {2 * amplitude:.3f}")
