@@ -238,6 +238,12 @@ a bench; *minor* makes a figure hard to read.
      - serious
      - Feeds 0.5/1 um, mirrors 8/4 um, 6 uA tails.
      - hd3_crossings, twelve crossings
+   * - L8
+     - At ss_cold the shifts carry 24 nA, the common-mode amplifier 18 nA: HD3 -41.6 dBc at vcm1, 8 and
+       16 fC pulses long; its loop lacks margin at ss, 1.32 V, 0 C.
+     - serious
+     - Open; doc/failures.md
+     - hd3_vcm1; peaking_8fc_ss_cold, peaking_16fc_ss_cold
    * - S1
      - A second calibration after done (cal_en low, then high again) must start from the top bit and not
        from the last result, and done must fall with cal_en.

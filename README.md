@@ -59,13 +59,15 @@ signoff/pending lists what is not met. Missed figures are in bold.
 |---|---|---|---|---|---|---|
 | code after calibration | - | 32 | 62 | 13 | 37 | channel (extracted) |
 | peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.023 to 1.068 us** | **1.061 to 1.130 us** | **1.030 to 1.132 us** | **1.025 to 1.388 us** | channel (extracted) |
+| peaking time after calibration at ss_cold: 2, 8, 16 fC judged; 24, 32, 40 fC printed | 0.95 to 1.05 us | | | | 1.025, **1.081**, **1.151** us; **1.205**, **1.276**, **1.388** us | channel (extracted, `signoff sim` on 0e7c218: code 37, INL 1.93%) |
 | peaking time at the reset code 32, 20 fC before calibration | reported | 1.039 us | 1.565 us | 0.817 us | 1.307 us | channel (extracted) |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel (extracted) |
 | INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.12% | **1.50%** | 0.16% | **1.93%** | channel (extracted) |
 | residual 25 us after 40 fC (baseline_shift_mv) | reported | -0.62 mV | -1.73 mV | -0.69 mV | -0.51 mV | channel (extracted) |
 | gain | reported | 4.50 mV/fC | 4.01 mV/fC | 5.00 mV/fC | 3.86 mV/fC | channel (extracted) |
 | power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.743 mW | 0.665 mW | 0.984 mW | 0.567 mW | channel (extracted) |
-| HD3 of one unit, 0.4 Vpp at 1 MHz | <= -43 dBc | -51.71 | -50.57 | -48.77 | -43.57 | gm_hd3 (extracted); met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff too, -43.57 at worst (ss, 1.08 V, 0 C; hd3_crossings) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm2 (G12, G22) | <= -43 dBc | -51.71 | -50.57 | -48.77 | -43.57 | gm_hd3 (extracted); met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff too, -43.57 at worst (ss, 1.08 V, 0 C; hd3_crossings) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm1 (the six G21 units) | <= -43 dBc | -51.64 | -50.46 | -49.40 | **-41.64** | gm_hd3_vcm1 (extracted, `signoff sim` on 0e7c218); at the twelve crossings **-31.18** at ss, 1.32 V, 0 C and **-41.64** at ss, 1.08 V, 0 C, the others -45.76 to -53.32 (hd3_crossings, the same run) |
 | HD3 compensation, pair on against off | >= 10 dB at tt | **-0.73 dB** (-51.71 on, -52.45 off; Gm matched 0.016%) | | | | gm_compensation (extracted) |
 | ENC | <= 400 e at tt, ss_hot | 252.8 e | **478.4 e** | | | enc (extracted) |
 | ENC breakdown: CSA, parallel, shaper, other | reported | 129.3, 129.6, 167.1, 50.0 e | 173.8, 395.7, 179.1, 99.7 e | | | enc (extracted, the same .noise run) |
@@ -113,8 +115,10 @@ earlier unit, before its error-amplifier tails went to 4 uA, its pairs were spli
 its drain loop took its present sizes, so their gm_unit, gm_hd3 and cmfb_loop figures do not describe
 the present unit; the page gives the present unit's gm_hd3 and gm_unit at the crossings as well
 (extracted). HD3 is judged in CI at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt,
-ss and ff by signoff/hd3_crossings.toml (extracted unit) and met at every one: -43.57 dBc at worst (ss,
-1.08 V, 0 C), -46.26 dBc at ff, 1.08 V, 85 C (8649768). The tune window against rppd's spread at
+ss and ff by signoff/hd3_crossings.toml (extracted unit). With the inputs at vcm2 it is met at every
+one: -43.57 dBc at worst (ss, 1.08 V, 0 C), -46.26 dBc at ff, 1.08 V, 85 C (8649768). With the inputs at
+vcm1 it is missed at ss, 1.32 V, 0 C (-31.18 dBc) and ss, 1.08 V, 0 C (-41.64 dBc; `signoff sim` on
+0e7c218), and listed in signoff/pending. The tune window against rppd's spread at
 x_ff_wcs and x_ss_bcs and the CSA's headroom hot at 1.08 V are missed at the crossings and listed in
 signoff/pending.
 
@@ -123,10 +127,12 @@ nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench 
 `make channel-load` runs the channel at tt at both ends (schematic): at 50 fF a side 1.011 to 1.052 us, at 150 fF 1.024 to 1.064 us, code 31 at both (the load moves tp by about +-0.6%, unseen by calibration; both miss at 40 fC like the nominal, listed in signoff/pending).
 
 Where the channel stands: with both blocks extracted, the search calibrates at every corner within its
-62 cycles and power at tt is 0.743 mW, and the unit's HD3 is met at every corner and crossing, but the
-peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with the charge (to 1.068 us at tt and 1.388 us
-at ss_cold at 40 fC), so peaking_time and INL are missed as they were on the schematic, and the largest
-tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2
+62 cycles and power at tt is 0.743 mW, and the unit's HD3 with its inputs at vcm2 is met at every corner
+and crossing, but with its inputs at vcm1, as at the six G21 units, it is missed at ss_cold (-41.64 dBc)
+and at ss, 1.32 V, 0 C (-31.18 dBc). The peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with
+the charge (to 1.068 us at tt and 1.388 us at ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss
+too (1.081 and 1.151 us). So peaking_time and INL are missed as they were on the schematic, and the
+largest tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2
 and the unit's Gm after node 1's common-mode step (gm_cm_step_pct); a lower threshold of node 1's
 common-mode sink was tried and not kept, and the unit's mended drain loop made the peaking time at tt
 and the INL at ss_hot and ss_cold grow (1.053 us, 1.33% and 1.14% before). The attempts and the analysis
@@ -284,7 +290,7 @@ Outside CI:
 - tests/cases/: the tests' small inputs; rule_layouts.py writes the rule check's layouts in rules/
 - signoff/: lugsail.toml (kind models), the locked limits copy lugsail.limits.toml, the drawn blocks'
   own configurations (transconductor.toml, cmfb.toml), hd3_crossings.toml (gm_hd3 at the twelve
-  crossings of supply and temperature with tt, ss and ff), and pending
+  crossings of supply and temperature with tt, ss and ff, inputs at vcm2 and at vcm1), and pending
 - tests/faults/: planted faults, each a patch applied to a copy by `signoff run`
 - layout/: the drawn blocks' Magic scripts (transconductor.tcl), finish_gds.py (the layers Magic leaves
   out of IHP's GDS) and render.py (doc/*_layout.png)

@@ -28,10 +28,8 @@ The present unit's gm_hd3 and gm_unit at the crossings are in the next section, 
 ## The present unit at the crossings
 
 gm_hd3 and gm_unit on the extracted unit and cmfb (`signoff sim benches/crossings.toml gm_hd3 gm_unit
---corner CROSSING --samples 0` on 8649768, figures as the benches printed them). HD3 is met at every
-crossing. The configuration signoff/hd3_crossings.toml judges gm_hd3 in CI at the twelve crossings of
-1.08 and 1.32 V with 0 and 85 C for tt, ss and ff (slow with wcs passives, fast with bcs); on 8649768 it
-read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C.
+--corner CROSSING --samples 0` on 8649768, figures as the benches printed them), the unit's inputs at
+vcm2. HD3 is met at every one of these crossings.
 
 | figure | x_ff_hot_low | x_ss_bcs | x_ff_wcs | x_sf_hot_low | x_fs_hot_low | x_sf_cold_high | x_fs_cold_high |
 |---|---|---|---|---|---|---|---|
@@ -43,6 +41,23 @@ read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C.
 | gm_cm_pct_per_100mv | 7.269 | 1.617 | 2.065 | 3.356 | 0.835 | 1.708 | 0.857 |
 | gm_cm_step_pct | 17.733 | 25.581 | 25.468 | 16.583 | 15.117 | 23.696 | 18.703 |
 | branch_i_over_gu_v | 0.1535 | 0.1368 | 0.1833 | 0.149 | 0.1459 | 0.1709 | 0.1722 |
+
+The configuration signoff/hd3_crossings.toml judges gm_hd3 in CI at the twelve crossings of 1.08 and
+1.32 V with 0 and 85 C for tt, ss and ff (slow with wcs passives, fast with bcs), with the inputs at vcm2
+(row hd3, as at G12 and G22) and at vcm1 (row hd3_vcm1, as at the six G21 units). With the inputs at
+vcm2 it read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C on 8649768. With
+the inputs at vcm1 it misses at two crossings, both listed in signoff/pending (`signoff sim
+signoff/hd3_crossings.toml gm_hd3_vcm1 --samples 0` on 0e7c218, extracted unit):
+
+| gm_hd3_vcm1, dBc | 1.08 V, 0 C | 1.08 V, 85 C | 1.32 V, 0 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt | -50.13 | -49.53 | -52.47 | -51.39 |
+| ss (wcs) | **-41.64** | -50.46 | **-31.18** | -53.32 |
+| ff (bcs) | -47.89 | -45.76 | -49.40 | -49.24 |
+
+At ss, 1.08 V, 0 C the unit's shifts carry 24 nA and its triode-drain common-mode amplifier 18 nA, so its
+drain loop is slow at 1 MHz; at ss, 1.32 V, 0 C that amplifier has headroom, and its loop crosses at 6.3
+MHz with negative phase margin (schematic). The attempts are in doc/failures.md.
 
 ## Where a block misses a row (listed, not mended)
 

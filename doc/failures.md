@@ -239,6 +239,73 @@ ss_cold gave no figures (CI on 8649768). Fix: the pinned front end's state comes
 transient (node 1 at 0.367 V, ctl1 0.133 V), and the released front end converges from it (enc at
 ss_cold, scratch run).
 
+### ss_cold since the drain-loop mend
+
+**With its inputs at vcm1 the unit misses HD3 at ss_cold, and the channel's 8 and 16 fC pulses there
+are long.** The shaper's six G21 units have node 1 (vcm1) on their inputs; gm_hd3 and hd3_crossings
+biased the inputs at vcm2 only. gm_hd3 with `--inputs vcm1` (rows hd3_vcm1; `signoff sim` on 0e7c218,
+extracted unit): -51.64, -50.46, -49.40 and -41.64 dBc at tt, ss_hot, ff_cold and ss_cold (-43.46 at
+ss_cold with the inputs at vcm2), and at the twelve crossings -31.18 dBc at ss, 1.32 V, 0 C and -41.64 at
+ss, 1.08 V, 0 C, the others -45.76 to -53.32. The channel at ss_cold (`signoff sim` on 0e7c218,
+extracted) ends on code 37 with 1.025, 1.081, 1.151, 1.205, 1.276 and 1.388 us at 2, 8, 16, 24, 32 and
+40 fC, INL 1.93%; the unit of 462c9a8 gave 0.991 to 1.368 us and 1.14% in the same bench (above).
+Cause, as traced (scratch operating points and AC on the schematic, inputs at vcm1): (a) at ss_cold the
+shifts xup, xun and xur carry 24 nA each. Their Vsg is the input common mode less vdref (0.24 V), deep in
+weak inversion for a slow PMOS at 0 C (gm 0.8 uS), so the drain loop's u node has its pole near 1 MHz,
+and 22 mV less input common mode at vcm1 takes half that current. (b) The triode-drain common-mode
+amplifier's tail carries 18 nA there, with 0.8 mV across it. Its loop (broken at xcr's gate) crosses at
+0.45 MHz, and after +90 mV of input common mode at 5 kHz. A pulse's common-mode step on node 1 therefore
+stays on the triode drains: the unit's Gm after gm_unit's 90 mV step is on average 21.0% low over the
+next microsecond, and 13.2% low after 1 us (scratch run of gm_unit's step deck over 3 us, extracted).
+(c) At ss, 1.32 V, 0 C that amplifier has headroom, and the same loop crosses at 6.3 MHz with -18.6 deg
+of margin on the schematic; the extracted unit reads -31.18 dBc there.
+Attempts (scratch runs on 787e93b; drawn ones DRC clean and LVS matched by signoff/transconductor.toml):
+(1) An NMOS-input amplifier (1 uA tail from ib, 8/2 um pair, 8/2 um PMOS loads mirrored to cu, one side
+through the 2/8 um NMOS mirror). Its tail node sits at 0.42 to 0.50 V at ss_cold, but its loop had
+-46 deg there and oscillated at 4.25 MHz (HD3 -28.5 dBc with the inputs at vcm1, schematic).
+Compensated (50 kOhm in each source, 0.6 pF with 200 kOhm from cu to vdd) and with the shifts twice as
+wide, it holds 64 deg or more at the seven corners of the loop bench (schematic), and drawn (33034 um^2)
+it reads -45.74 and -43.30 dBc at ss_cold (vcm2, vcm1). The Gm after the step is 10.5% low on average
+over 1 us and 2.8% at 1 us. But gm_cm_pct_per_100mv reads 1.22 at ss_cold (0.25 now, limit 0.5), and
+the tune step 1.819%. At tt its loop crosses at 0.71 MHz (4.0 now, schematic): the mean deficit there
+is 15.2% against 6.3, gm_cm_pct_per_100mv 1.79 (1.28), HD3 -47.42 dBc (-51.71). Without degeneration,
+and with longer loads or mirror (8/6, 16/4, 2/16 um), the sensitivity at ss_cold stays at 0.74 to 1.0
+(schematic), so it is not the loop's gain. vtune moves 5 to 7 mV up
+there and the tune step to 1.84 to 1.87%: the triode drains' common mode sits 6 mV higher (0.1339 V
+against 0.1279 at ss_cold) and rises 0.47 mV for 50 mV more input common mode, where the present
+amplifier's falls 0.07 mV (operating points, schematic).
+(2) The shifts and their sources four times as wide (192/0.25 and 8/4 um). Schematic: -47.44 dBc at
+ss_cold with the inputs at vcm1, and noise factor 5.02 at 30 kHz at tt (5.71). Drawn, with each shift
+in two halves for the latch-up tie rule (36027 um^2), it reads -43.47: the shifts' wells and wiring on
+u grow with their width (u to vss 32.8 fF against 11.4), and with the u nets' wiring capacitance
+removed it reads -45.81. The larger gates on cu slow the common-mode loop at tt (gm_cm_step_pct 27.5%,
+schematic).
+(3) The shifts and sources twice as wide, with a 2 uA amplifier tail to keep its loop's speed at tt
+(25749 um^2). At ss_cold: -45.75 and -43.25 dBc; the crossing at ss, 1.32 V, 0 C with the inputs at
+vcm1 reads -40.04, where the faster loop has less margin. Channel at ss_cold: code 37, 1.021, 1.082,
+1.159, 1.230, 1.300 and 1.369 us, INL 2.56%: the faster drain loop puts the step on the triode drains
+sooner (mean Gm deficit 23.5%).
+(4) The shifts and sources twice as wide, the 1 uA tail, and cu compensated by 0.6 pF with 200 kOhm to
+vdd (29592 um^2). The loop holds 59.5 deg or more at the seven corners (schematic). At ss_cold: -45.68
+and -43.25 dBc; at ss, 1.32 V, 0 C with the inputs at vcm1: -46.55; at tt: noise factor 5.25 at 30 kHz,
+1.285%/100 mV, gm_cm_step_pct 19.7%, 23.6 uA a unit (21.9). But the capacitor slows the starved loop at
+ss_cold further (mean deficit 27.6%). Channel at ss_cold: code 38, 0.997, 1.023, 1.056, 1.087, 1.122
+and 1.229 us, but INL 4.58%: with the step held on the triode drains through the pulse, the gain falls
+with the charge, and the peaking time grows less with it (not traced further). On (4), 8 uA
+error-amplifier tails give -43.88 dBc at ss_cold with the inputs at vcm1, and 97 fF compensation gives
+-43.54.
+None was taken.
+Analysis: ss_cold has two limits of its own. The shifts' current density sets the drain loop's u-node
+pole; a wider shift helps the schematic, but drawn it gains only about 1.6 dB, because the well and
+the wiring grow with it. The common-mode amplifier needs headroom at ss_cold, speed there, and margin at
+ss, 1.32 V, 0 C. Its loop gain swings with the corner, because xsur's transconductance against xur's
+is near 1 in weak inversion at ss_cold and lower at tt; so a compensation that holds ss, 1.32 V, 0 C
+slows ss_cold and tt, and the NMOS-input amplifier that fixes ss_cold moves the triode drains' common
+mode with the input's. Mend (not built): an amplifier with headroom at ss_cold whose loop gain does not
+follow the corner, so that one compensation serves ss_cold, ss at 1.32 V and tt, and whose systematic
+offset does not follow the input common mode; with the shifts twice as wide. The rows hd3_vcm1 (both
+configurations), peaking_8fc_ss_cold and peaking_16fc_ss_cold stand in signoff/pending.
+
 ## Front end (CSA and servo)
 
 **Gain at the top of the swing at 1.08 V.** The first plain folded cascode reached only 53 to 62 dB at
