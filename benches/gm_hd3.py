@@ -17,12 +17,13 @@ from lugsail import measure, ngspice, tuning
 VTUNE_WINDOW = (0.50, 1.05)
 F0 = 1e6
 AMPLITUDE = 0.2          # V peak, differential: 0.4 Vpp
+INPUTS = ("vcm1", "vcm2")  # the levels that may bias the inputs
 
 
 def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE, inputs="vcm2"):
     """HD3 in dBc of the unit's output current at this vtune, for a differential peak amplitude in V,
     with the inputs' common mode at the level inputs names (vcm1 or vcm2)."""
-    if inputs not in ("vcm1", "vcm2"):
+    if inputs not in INPUTS:
         raise ngspice.SimulationError(f"inputs = {inputs}: expected vcm1 or vcm2")
     hold = inputs.replace("vcm", "hold")
     deck = "\n".join([
@@ -43,7 +44,7 @@ def hd3(corner, vtune, sub_en=True, name="gm_hd3_tran", amplitude=AMPLITUDE, inp
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--inputs", choices=("vcm1", "vcm2"), default="vcm2",
+    parser.add_argument("--inputs", choices=INPUTS, default="vcm2",
                         help="the level that biases the inputs")
     inputs = parser.parse_args(argv).inputs
     corner = ngspice.Corner()

@@ -132,8 +132,8 @@ and crossing, but with its inputs at vcm1, as at the six G21 units, it is missed
 and at ss, 1.32 V, 0 C (-31.18 dBc). The peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with
 the charge (to 1.068 us at tt and 1.388 us at ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss
 too (1.081 and 1.151 us). So peaking_time and INL are missed as they were on the schematic, and the
-largest tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of node 2
-and the unit's Gm after node 1's common-mode step (gm_cm_step_pct); a lower threshold of node 1's
+largest tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of
+node 2 and the unit's Gm after node 1's common-mode step (gm_cm_step_pct); a lower threshold of node 1's
 common-mode sink was tried and not kept, and the unit's mended drain loop made the peaking time at tt
 and the INL at ss_hot and ss_cold grow (1.053 us, 1.33% and 1.14% before). The attempts and the analysis
 are in doc/failures.md and the rows stand in signoff/pending. The channel model finds the search's code

@@ -213,9 +213,10 @@ These are the rows of signoff/pending. Until every binding row is met, or shown 
 and three recorded attempts, no release is cut. The attempts and analyses are in doc/failures.md.
 
 - Peaking time after calibration is missed at every corner (1.023 to 1.068 us at tt, up to 1.388 us at
-  ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss too (1.081 and 1.151 us). It is slow at 2 fC from the replica's tracking of node 2, and it grows with the charge
-  because node 1's common-mode step lowers the unit's Gm. With the unit's mended drain loop it grew at tt,
-  and at 40 fC at ff_cold and ss_cold (1.053, 1.128 and 1.368 us before).
+  ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss too (1.081 and 1.151 us). It is slow at 2 fC
+  from the replica's tracking of node 2, and it grows with the charge because node 1's common-mode step
+  lowers the unit's Gm. With the unit's mended drain loop it grew at tt, and at 40 fC at ff_cold and
+  ss_cold (1.053, 1.128 and 1.368 us before).
 - INL is missed at ss_hot (1.50%) and ss_cold (1.93%), for the same cause as the peaking time; it grew
   from 1.33 and 1.14% with the mended drain loop. At ss_cold the unit's triode-drain common-mode amplifier
   has no headroom (its tail is left 3 mV at 1.08 V), so a faster amplifier shortens the 40 fC pulse at the
@@ -241,9 +242,9 @@ and three recorded attempts, no release is cut. The attempts and analyses are in
   (the cause of the long 8 and 16 fC pulses there); at ss, 1.32 V, 0 C that amplifier's loop has
   negative phase margin on the schematic. Four attempts are recorded; none was taken.
 - At the crossings: HD3 with the inputs at vcm2 is met at all twelve crossings of 1.08 and 1.32 V with 0
-  and 85 C for tt, ss and ff (-43.57 dBc at worst, signoff/hd3_crossings.toml); the tune window misses the Gm target at x_ff_wcs
-  (7.1% below code 0) and leaves 1.4% at x_ss_bcs against 5%; the CSA's headroom is 0.1918 to 0.1925 V
-  against 0.2 V hot at 1.08 V with fast NMOS.
+  and 85 C for tt, ss and ff (-43.57 dBc at worst, signoff/hd3_crossings.toml); the tune window misses
+  the Gm target at x_ff_wcs (7.1% below code 0) and leaves 1.4% at x_ss_bcs against 5%; the CSA's
+  headroom is 0.1918 to 0.1925 V against 0.2 V hot at 1.08 V with fast NMOS.
 - The peak detector's load tolerance moves the peaking time by about +-0.6%, which calibration does not
   see.
 - A loop bench of the unit's drain regulation and triode-drain common-mode loop at every corner is not
