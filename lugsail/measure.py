@@ -137,6 +137,38 @@ def phase_margin(freq, loop_gain):
     return 180.0 + crossing_phase, unity
 
 
+def ring_left(time, signal, step, early, late):
+    """How much of a step response still swings late, as a share of its early swing.
+
+    early and late are (start, stop) windows in seconds after the step at `step`. The early swing is the
+    signal's peak-to-peak over the early window. The late swing is the peak-to-peak over the late window
+    of what a parabola fitted there leaves, so a slow settling tail counts for little and a ring of a
+    few periods or more in the window for all of its swing. A loop that settles gives nearly 0, a limit cycle about its swing against the
+    step's first excursion.
+    """
+    time = _increasing("time", time)
+    signal = _finite_1d("signal", signal)
+    if signal.shape != time.shape:
+        raise MeasureError("time and signal differ in length")
+    windows = []
+    for name, (start, stop) in (("early", early), ("late", late)):
+        if not 0 <= start < stop:
+            raise MeasureError(f"{name} window {start:g} to {stop:g} s: expected 0 <= start < stop")
+        if step + stop > time[-1] or step + start < time[0]:
+            raise MeasureError(f"{name} window ends past the data ({time[0]:g} to {time[-1]:g} s)")
+        keep = (time >= step + start) & (time <= step + stop)
+        if np.count_nonzero(keep) < 8:
+            raise MeasureError(f"{name} window holds fewer than 8 points")
+        windows.append((time[keep], signal[keep]))
+    (_, first), (late_time, last) = windows
+    swing = np.ptp(first)
+    if swing <= 0:
+        raise MeasureError("the step moves the signal not at all in the early window")
+    span = late_time - late_time[0]
+    residue = last - np.polyval(np.polyfit(span / span[-1], last, 2), span / span[-1])
+    return float(np.ptp(residue) / swing)
+
+
 # Distortion
 
 def hd3_dbc(time, signal, f0, samples_per_period=64):

@@ -234,3 +234,65 @@ def test_phase_margin_still_refuses_a_reversed_ordinary_loop():
     freq = np.logspace(0, 9, 901)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(freq, -two_pole(freq, 1000, 1e3, 1e6))
+
+
+# A step response's ring
+
+def stepped(ring_early, ring_late, tail=0.0, tau=10e-6, freq=3e6, step=1e-6):
+    """A 3 MHz ring after a step at 1 us: amplitude ring_early up to 5 us after it and ring_late from
+    then on, on a settling tail of size `tail` and time constant tau."""
+    time = np.arange(0, 31e-6, 2e-9)
+    after = np.clip(time - step, 0, None)
+    amplitude = np.where(after < 5e-6, ring_early, ring_late)
+    signal = amplitude * np.sin(2 * np.pi * freq * after) + tail * (1 - np.exp(-after / tau))
+    signal[time < step] = 0.0
+    return time, signal
+
+
+def test_ring_left_known_share():
+    time, signal = stepped(1.0, 0.25)
+    share = measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 29e-6))
+    assert share == pytest.approx(0.25, rel=0.06)
+    time, signal = stepped(0.25, 1.0)
+    assert measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 29e-6)) == pytest.approx(4.0, rel=0.06)
+
+
+def test_ring_left_settled_and_slow_tail():
+    time, signal = stepped(1.0, 0.0)
+    assert measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 29e-6)) < 1e-9
+    # a slow tail alone, no ring: under 1% of its early swing
+    time, signal = stepped(0.0, 0.0, tail=1.0, tau=10e-6)
+    assert measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 29e-6)) < 0.01
+    # the same tail under a ring that lasts: the ring's share, not the tail's
+    time, signal = stepped(1.0, 0.5, tail=1.0, tau=10e-6)
+    assert measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 29e-6)) == pytest.approx(1.0 / 2.1, rel=0.1)
+
+
+def test_ring_left_step_time_matters():
+    # the windows follow the step: with the step at 5 us, taken from 1 us the early window is before it
+    time, signal = stepped(1.0, 0.25, step=5e-6)
+    assert measure.ring_left(time, signal, 5e-6, (0, 2e-6), (19e-6, 25e-6)) == pytest.approx(0.25, rel=0.06)
+    with pytest.raises(MeasureError):
+        measure.ring_left(time, signal, 1e-6, (0, 2e-6), (19e-6, 25e-6))
+
+
+@pytest.mark.parametrize("early, late", [((0, 2e-6), (19e-6, 40e-6)), ((2e-6, 0), (19e-6, 29e-6)),
+                                         ((0, 2e-6), (-1e-6, 29e-6)), ((0, 1e-9), (19e-6, 29e-6))])
+def test_ring_left_rejects_bad_windows(early, late):
+    time, signal = stepped(1.0, 0.25)
+    with pytest.raises(MeasureError):
+        measure.ring_left(time, signal, 1e-6, early, late)
+
+
+def test_ring_left_rejects_garbled():
+    time, signal = stepped(1.0, 0.25)
+    with pytest.raises(MeasureError):
+        measure.ring_left(time, np.zeros_like(signal), 1e-6, (0, 2e-6), (19e-6, 29e-6))
+    bad = signal.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ring_left(time, bad, 1e-6, (0, 2e-6), (19e-6, 29e-6))
+    with pytest.raises(MeasureError):
+        measure.ring_left(time, signal[:-1], 1e-6, (0, 2e-6), (19e-6, 29e-6))
+    with pytest.raises(MeasureError):
+        measure.ring_left(time[::-1], signal, 1e-6, (0, 2e-6), (19e-6, 29e-6))
