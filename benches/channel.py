@@ -110,21 +110,9 @@ def under_channel(nodes, skipped=()):
 
 
 def front_end_nodes(corner):
-    """Node voltages of the front end alone at the reset code, under the channel's names: the ENC
-    bench's circuit from the first of its ways that reaches a DC operating point; where none does (ss,
-    1.32 V, 0 C, where the units' common-mode loops ring), the state its pinned front end settles to
-    after a transient, which serves the channel as guesses all the same."""
-    try:
-        _, nodes = enc.converging_front_end(corner, RESET_CODE, "op_fe")
-    except ngspice.SimulationError as error:
-        print(f"channel: {error}; the front end's settled state is taken as the guesses", file=sys.stderr)
-        csa = enc.csa_alone(corner)
-        bare = re.sub(r"(?m)^\.nodeset.*$", "", enc.front_end(corner, RESET_CODE, enc.GUESSES[0]))
-        pins = [f"vpin_{node} {node} 0 {csa[node]:.6g}" for node in ("in", "csa_out", "vg")]
-        nodes = enc.op_nodes(corner, "\n".join([bare, *pins, enc.nodeset(csa, "the CSA alone")]),
-                             "op_fe_settled", dc_only=False, settle=enc.PINNED_SETTLE)
-        nodes = {**nodes, **csa}
-        print("op_fe_settled = 1")
+    """Node voltages of the front end alone at the reset code (the ENC bench's circuit, from the first
+    of its ways that reaches a DC operating point), under the channel's names."""
+    _, nodes = enc.converging_front_end(corner, RESET_CODE, "op_fe")
     return under_channel(nodes)
 
 
