@@ -20,8 +20,8 @@ set trackmargin 1
 set spinemargin 2
 set pins {}
 set ytop 0.0
-# single-device wells (the shifts', each on its gate): no more well than the generator draws
-set smallwells {tp tn vdref}
+# single-device wells on their source: no more well than the generator draws
+set smallwells {up un ur}
 # devices on the loop nets: finger metal cut short, gate led out wide
 set loopdevices {xup xun xur xbp_1 xbp_2 xbn_1 xbn_2 xfp xfn xmgp xmgn xsup xsun xsur}
 set viacover 25
@@ -355,8 +355,8 @@ row nmos {
     mos xfn nmos 0.5 1 1 {outp gn tn}
     mos xw1 nmos 1 0.13 1 {m1 sub_en s1}
     mos xw2 nmos 1 0.13 1 {m2 sub_en s2}
-    mos xmcd nmos 1 12 1 {cd cd vss}
-    mos xmcu nmos 1 12 1 {cu cd vss}
+    mos xmcd nmos 2 8 1 {cd cd vss}
+    mos xmcu nmos 2 8 1 {cu cd vss}
 }
 
 # Bias and error-amplifier mirrors
@@ -391,15 +391,15 @@ row pmos {
 
 # Shifts; xap with xan, xhp with xhn ABBA; pair pieces with the tail outside
 row pmos {
-    group tp { mos xup pmos 6 0.25 4 {vss tp up} }
-    group tn { mos xun pmos 6 0.25 4 {vss tn un} }
+    group up { mos xup pmos 6 0.25 8 {vss tp up} }
+    group un { mos xun pmos 6 0.25 8 {vss tn un} }
     group ep { mos xda1 pmos 4 1 1 {ep ep ep}; mos xap_1 pmos 4 1 2 {ep inp ap} }
     group en { mos xan_1 pmos 4 1 2 {en inn an}; mos xan_2 pmos 4 1 2 {en inn an} }
     group ep { mos xap_2 pmos 4 1 2 {ep inp ap}; mos xda2 pmos 4 1 1 {ep ep ep} }
     group hp { mos xdh1 pmos 4 1 1 {hp hp hp}; mos xhp_1 pmos 4 1 2 {vss inp hp} }
     group hn { mos xhn_1 pmos 4 1 2 {vss inn hn}; mos xhn_2 pmos 4 1 2 {vss inn hn} }
     group hp { mos xhp_2 pmos 4 1 2 {vss inp hp}; mos xdh2 pmos 4 1 1 {hp hp hp} }
-    group vdref { mos xur pmos 6 0.25 4 {vss vdref ur} }
+    group ur { mos xur pmos 6 0.25 8 {vss vdref ur} }
 }
 
 # xbp with xbn ABBA, tail outside; subthreshold halves ABBA, chain centre
@@ -418,9 +418,9 @@ row pmos {
 # Shift and output sources, replica shift
 row pmos {
     group vdd {
-        mos xsup pmos 2 4 2 {up cu vdd}
-        mos xsun pmos 2 4 2 {un cu vdd}
-        mos xsur pmos 2 4 2 {ur cu vdd}
+        mos xsup pmos 2 4 1 {up cu vdd}
+        mos xsun pmos 2 4 1 {un cu vdd}
+        mos xsur pmos 2 4 1 {ur cu vdd}
         mos xop pmos 2 2 1 {outp cmc sop}
         mos xon pmos 2 2 1 {outn cmc son}
     }

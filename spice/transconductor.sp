@@ -16,13 +16,11 @@ xtn2 tnm vtune vss vss sg13_lv_nmos w=0.3u l=8.65u ng=1 as=0.1p ad=0.1p ps=1.28u
 xfp outn gp tp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; W/L 0.5: its gate no lower than 0.16 V at the drain's low end, hot with fast NMOS
 xfn outp gn tn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Level shifts up from the triode drains: u = t + Vsg, bulk at the gate (the well on t, forward by Vsg,
-* ~0.24 V: a lower threshold, and the drain junction and the well off u); u - t is still a function of
-* the shift's current alone, as for the replica xur
-xup vss tp up tp sg13_lv_pmos w=24u l=0.25u ng=4 as=6.34p ad=4.56p ps=38.1u pd=25.5u             ; W/L 96: 58 nA at ss_cold (24 nA at the source and twice as wide), 0.62 uA at tt, 9.4 uA at ff, 1.32 V, 85 C; short for a fast u node
-xun vss tn un tn sg13_lv_pmos w=24u l=0.25u ng=4 as=6.34p ad=4.56p ps=38.1u pd=25.5u
-xsup up cu vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u            ; W/L 1: cu in the amplifier's range from 58 nA to 9.4 uA; long for little noise onto t
-xsun un cu vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* Level shifts up from the triode drains: u = t + Vsg, bulk at source (unity gain)
+xup vss tp up up sg13_lv_pmos w=48u l=0.25u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u             ; W/L 192: Vsg ~0.26 V at ~0.5 uA, short for a fast u node
+xun vss tn un un sg13_lv_pmos w=48u l=0.25u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+xsup up cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; moderate inversion: little noise onto t, cu swings little
+xsun un cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Error amplifiers: force u onto the input, so t = in - Vsg
 xtap ep pb vdd vdd sg13_lv_pmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u         ; 6 uA tail: the drain loop fast enough at ss_cold with the weaker feed
@@ -44,15 +42,15 @@ xrzn zn vss vss rppd w=0.5u l=125u
 * Triode-drain common mode: a replica chain from vdref (shift, then the sub pair's input shift) is held
 * at the shifted input common mode (the chain's centre), which sets the current of every shift so that
 * t_cm = vdref at any input common mode. The sense is linear: gates on resistor taps, not on the inputs.
-xur vss vdref ur vdref sg13_lv_pmos w=24u l=0.25u ng=4 as=6.34p ad=4.56p ps=38.1u pd=25.5u     ; replica of xup, its well on its gate too
-xsur ur cu vdd vdd sg13_lv_pmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xur vss vdref ur ur sg13_lv_pmos w=48u l=0.25u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u          ; replica of xup
+xsur ur cu vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xhr vss ur hr hr sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u             ; replica of xhp
 xtar hr pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u            ; 1 uA
 xtac ec pb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=13.1u pd=8.76u            ; 1 uA tail
 xcc cu cc ec ec sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u               ; chain centre: input CM + Vsg
 xcr cd hr ec ec sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xmcd cd cd vss vss sg13_lv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; L 12: the common-mode amplifier's gain (the triode drains' level against the input's); 12 um^2 of gate on cd for the loop's margin
-xmcu cu cd vss vss sg13_lv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcd cd cd vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; L 8: the common-mode amplifier's gain, Gm within 1.3%/100 mV of input CM at tt
+xmcu cu cd vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Subthreshold pair, untailed. PMOS shifts from the inputs, a chain between them tapped at a quarter
 * from each end, and a replica diode from each shift: Vsg(s1) = Vsg(replica) + vd / 4, free of the
