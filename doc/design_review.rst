@@ -4,13 +4,13 @@ Design review
 This is the project's one review table. It holds each finding of "lugsail-shaper: design review of the
 architecture": the first round (R1 to R11, before any circuit was drawn) and the second round on the unit
 transconductor's second cut (R12 to R20), the second review's three cases (C1 to C3), the cases that the
-drawn and extracted blocks raised (L1 to L7), the search's sequences worked through its self-checking
+drawn and extracted blocks raised (L1 to L9), the search's sequences worked through its self-checking
 bench (S1 to S6), the cases that the channel model raised (M1 to M4), and a case of the channel's
 operation (O1). Each row gives the failing
 case, its severity, what the design does about it, and the run or test that covers it. Runs are named by
 bench and corner (``signoff sim signoff/lugsail.toml BENCH --corner CORNER``; the channel's through
 benches/channel.py). The figures in rows R1 to C3 are from the schematic runs of the second-cut channel,
-before the transconductor and the cmfb were drawn, except where a row names a later one; rows L1 to L7
+before the transconductor and the cmfb were drawn, except where a row names a later one; rows L1 to L9
 and M1 to M4 name their runs and say which figures are extracted or from the model. The README's results
 table has the current figures, extracted wherever a bench lists a drawn block. "Open" means the row's figure is not met yet and stands in
 signoff/pending.
@@ -244,6 +244,11 @@ a bench; *minor* makes a figure hard to read.
      - serious
      - Open; doc/failures.md
      - hd3_vcm1; peaking_8fc_ss_cold, peaking_16fc_ss_cold
+   * - L9
+     - At ss, 1.32 V, 0 C the triode-drain common-mode loop oscillates, inputs at vcm1 (-15.9 deg).
+     - serious
+     - Open: the shifts' wells on their gates held it, but cost model agreement at ss_hot.
+     - unit_cm_loop; peaking_ss_high_cold (not measured)
    * - S1
      - A second calibration after done (cal_en low, then high again) must start from the top bit and not
        from the last result, and done must fall with cal_en.

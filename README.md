@@ -46,8 +46,8 @@ through d_cosim with Icarus, behind kit standard-cell buffers and bridges with e
 Every figure names the run that made it and whether it comes from the schematic, an extracted layout or
 the model. The unit transconductor and the cmfb are drawn (Drawn blocks, below), and every bench that
 holds them simulates their extracted netlists (Magic's capacitance extraction with each device's parallel
-fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, gm_compensation, gm_loop,
-cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
+fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, unit_cm_loop,
+gm_compensation, gm_loop, cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
 schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
 schematic. Rows marked model come from the channel model (lugsail/model.py, below) on parameters that
 its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every
@@ -60,6 +60,7 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | code after calibration | - | 32 | 62 | 13 | 37 | channel (extracted) |
 | peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.023 to 1.068 us** | **1.061 to 1.130 us** | **1.030 to 1.132 us** | **1.025 to 1.388 us** | channel (extracted) |
 | peaking time after calibration at ss_cold: 2, 8, 16 fC judged; 24, 32, 40 fC printed | 0.95 to 1.05 us | | | | 1.025, **1.081**, **1.151** us; **1.205**, **1.276**, **1.388** us | channel (extracted, `signoff sim` on 0e7c218: code 37, INL 1.93%) |
+| peaking time after calibration at ss, 1.32 V, 0 C (wcs), every charge (ours) | 0.95 to 1.05 us | | | | **not measured**: the channel bench reaches no operating point there | channel (extracted, `signoff sim` on 9e2730f's unit) |
 | peaking time at the reset code 32, 20 fC before calibration | reported | 1.039 us | 1.565 us | 0.817 us | 1.307 us | channel (extracted) |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel (extracted) |
 | INL, 0 to 40 fC (each peak from its own baseline) | <= 1% | 0.12% | **1.50%** | 0.16% | **1.93%** | channel (extracted) |
@@ -67,7 +68,9 @@ signoff/pending lists what is not met. Missed figures are in bold.
 | gain | reported | 4.50 mV/fC | 4.01 mV/fC | 5.00 mV/fC | 3.86 mV/fC | channel (extracted) |
 | power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.743 mW | 0.665 mW | 0.984 mW | 0.567 mW | channel (extracted) |
 | HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm2 (G12, G22) | <= -43 dBc | -51.71 | -50.57 | -48.77 | -43.57 | gm_hd3 (extracted); met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff too, -43.57 at worst (ss, 1.08 V, 0 C; hd3_crossings) |
-| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm1 (the six G21 units) | <= -43 dBc | -51.64 | -50.46 | -49.40 | **-41.64** | gm_hd3_vcm1 (extracted, `signoff sim` on 0e7c218); at the twelve crossings **-31.18** at ss, 1.32 V, 0 C and **-41.64** at ss, 1.08 V, 0 C, the others -45.76 to -53.32 (hd3_crossings, the same run) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm1 (the six G21 units) | <= -43 dBc | -51.64 | -50.46 | -49.40 | **-41.64** | gm_hd3_vcm1 (extracted, `signoff sim` on 0e7c218); at the twelve crossings **-31.18** at ss, 1.32 V, 0 C (there the unit's common-mode loop oscillates, and this is its ring) and **-41.64** at ss, 1.08 V, 0 C, the others -45.76 to -53.32 (hd3_crossings, the same run) |
+| the unit's triode-drain common-mode loop after a 20 mV, 20 ns input kick: swing left 19 to 29 us later, inputs at vcm1, vcm2 (ours) | <= 1% | 0%, 0% | 0%, 0% | 0%, 0% | 0%, 0% | unit_cm_loop (extracted, `signoff sim` on 2f69803); at the twelve crossings it settles but at ss, 1.32 V, 0 C with the inputs at vcm1, where it **oscillates: 91.3%** (cu 178.7 mV peak to peak; hd3_crossings) |
+| that loop's phase margin, inputs at vcm1, vcm2 (ours, printed) | >= 45 deg | 51.9, 64.8 | 66.2, 75.0 | 68.1, 75.6 | 47.8, 64.0 | unit_cm_loop (extracted, `signoff sim` on 2f69803); at the crossings **-15.94** and 15.11 deg at ss, 1.32 V, 0 C, 21.01 deg (vcm1) at tt, 1.08 V, 0 C |
 | HD3 compensation, pair on against off | >= 10 dB at tt | **-0.73 dB** (-51.71 on, -52.45 off; Gm matched 0.016%) | | | | gm_compensation (extracted) |
 | ENC | <= 400 e at tt, ss_hot | 252.8 e | **478.4 e** | | | enc (extracted) |
 | ENC breakdown: CSA, parallel, shaper, other | reported | 129.3, 129.6, 167.1, 50.0 e | 173.8, 395.7, 179.1, 99.7 e | | | enc (extracted, the same .noise run) |
@@ -118,7 +121,10 @@ the present unit; the page gives the present unit's gm_hd3 and gm_unit at the cr
 ss and ff by signoff/hd3_crossings.toml (extracted unit). With the inputs at vcm2 it is met at every
 one: -43.57 dBc at worst (ss, 1.08 V, 0 C), -46.26 dBc at ff, 1.08 V, 85 C (8649768). With the inputs at
 vcm1 it is missed at ss, 1.32 V, 0 C (-31.18 dBc) and ss, 1.08 V, 0 C (-41.64 dBc; `signoff sim` on
-0e7c218), and listed in signoff/pending. The tune window against rppd's spread at
+0e7c218), and listed in signoff/pending. The same configuration judges the unit's triode-drain
+common-mode loop (unit_cm_loop): at ss, 1.32 V, 0 C with the inputs at vcm1 it oscillates (91.3% of the
+kick's first swing left 19 to 29 us later, -15.94 deg; `signoff sim` on 2f69803), and the -31.18 dBc
+there is that ring; it settles at the other eleven crossings and at every one with the inputs at vcm2. The tune window against rppd's spread at
 x_ff_wcs and x_ss_bcs and the CSA's headroom hot at 1.08 V are missed at the crossings and listed in
 signoff/pending.
 
@@ -129,7 +135,10 @@ nominal, +-50 fF; the replica carries the nominal's copy, and the channel bench 
 Where the channel stands: with both blocks extracted, the search calibrates at every corner within its
 62 cycles and power at tt is 0.743 mW, and the unit's HD3 with its inputs at vcm2 is met at every corner
 and crossing, but with its inputs at vcm1, as at the six G21 units, it is missed at ss_cold (-41.64 dBc)
-and at ss, 1.32 V, 0 C (-31.18 dBc). The peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with
+and at ss, 1.32 V, 0 C (-31.18 dBc). At ss, 1.32 V, 0 C the unit's triode-drain common-mode loop
+oscillates with its inputs at vcm1, as the shaper's six G21 units have them, and the channel's outputs
+oscillate with it; the channel bench reaches no operating point at that corner, so its own run does not
+show that ring and the peaking time there is not measured. The peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with
 the charge (to 1.068 us at tt and 1.388 us at ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss
 too (1.081 and 1.151 us). So peaking_time and INL are missed as they were on the schematic, and the
 largest tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of
@@ -179,8 +188,8 @@ unit, cap_cmim) in rows and wires them. Each terminal rises on Metal2 into the c
 net has one Metal3 track in a channel, and Metal4 spines join a net's tracks from row to row.
 layout/finish_gds.py adds the EXTBlock that Magic leaves out over the rppd bodies. `make layout` builds
 both GDS files under build/layout/ and `make layout-png` draws the pictures below. Every bench that lists a
-drawn block simulates its extracted netlist: the channel, gm_hd3, gm_unit, gm_compensation, gm_loop,
-cmfb_loop, enc, startup and gm_ratio (through the shaper's and the replica's units). `make extracted`
+drawn block simulates its extracted netlist: the channel, gm_hd3, gm_unit, unit_cm_loop, gm_compensation,
+gm_loop, cmfb_loop, enc, startup and gm_ratio (through the shaper's and the replica's units). `make extracted`
 takes Magic's capacitance extraction of each block as its own configuration signs it off (`signoff
 extract signoff/transconductor.toml`, and the cmfb's), and lugsail/fingers.py merges each device's
 parallel fingers into one multi-finger device with the junction areas summed (the unit's 175 transistor

@@ -42,10 +42,10 @@ vcm2. HD3 is met at every one of these crossings.
 | gm_cm_step_pct | 17.733 | 25.581 | 25.468 | 16.583 | 15.117 | 23.696 | 18.703 |
 | branch_i_over_gu_v | 0.1535 | 0.1368 | 0.1833 | 0.149 | 0.1459 | 0.1709 | 0.1722 |
 
-The configuration signoff/hd3_crossings.toml judges gm_hd3 in CI at the twelve crossings of 1.08 and
-1.32 V with 0 and 85 C for tt, ss and ff (slow with wcs passives, fast with bcs), with the inputs at vcm2
-(row hd3, as at G12 and G22) and at vcm1 (row hd3_vcm1, as at the six G21 units). With the inputs at
-vcm2 it read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C on 8649768. With
+The configuration signoff/hd3_crossings.toml judges gm_hd3 and unit_cm_loop in CI at the twelve
+crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff (slow with wcs passives, fast with bcs),
+with the inputs at vcm2 (row hd3, as at G12 and G22) and at vcm1 (row hd3_vcm1, as at the six G21
+units). With the inputs at vcm2 HD3 read -43.57 dBc at worst (ss, 1.08 V, 0 C) and -46.26 dBc at ff, 1.08 V, 85 C on 8649768. With
 the inputs at vcm1 it misses at two crossings, both listed in signoff/pending (`signoff sim
 signoff/hd3_crossings.toml gm_hd3_vcm1 --samples 0` on 0e7c218, extracted unit):
 
@@ -56,8 +56,25 @@ signoff/hd3_crossings.toml gm_hd3_vcm1 --samples 0` on 0e7c218, extracted unit):
 | ff (bcs) | -47.89 | -45.76 | -49.40 | -49.24 |
 
 At ss, 1.08 V, 0 C the unit's shifts carry 24 nA and its triode-drain common-mode amplifier 18 nA, so its
-drain loop is slow at 1 MHz; at ss, 1.32 V, 0 C that amplifier has headroom, and its loop crosses at 6.3
-MHz with negative phase margin (schematic). The attempts are in doc/failures.md.
+drain loop is slow at 1 MHz. At ss, 1.32 V, 0 C the unit's triode-drain common-mode loop oscillates with
+its inputs at vcm1, as the shaper's six G21 units have them, and the -31.18 dBc there is that ring; the
+channel's outputs oscillate with it, though the channel bench reaches no operating point at that corner
+and its own run does not show it.
+
+The same configuration judges that loop (unit_cm_loop): a 20 mV, 20 ns common-mode kick on both inputs,
+and what still swings in the output common-mode current 19 to 29 us later, at most 1% of its first
+swing. With the inputs at vcm1 at ss, 1.32 V, 0 C it **oscillates: 91.3%** (cu 178.7 mV peak to peak);
+at every other crossing, and at every one with the inputs at vcm2, it settles to 0%. Its phase margin
+(broken at xcr's gate, printed; `signoff sim signoff/hd3_crossings.toml unit_cm_loop --samples 0` on
+2f69803, extracted unit):
+
+| unit_cm_loop margin, inputs at vcm1, vcm2, deg | 1.08 V, 0 C | 1.08 V, 85 C | 1.32 V, 0 C | 1.32 V, 85 C |
+|---|---|---|---|---|
+| tt | **21.0**, 51.1 | 75.3, 80.2 | **37.9**, 58.1 | 80.7, 84.9 |
+| ss (wcs) | 47.8, 64.0 | 66.2, 75.0 | **-15.9**, **15.1** | 71.4, 77.5 |
+| ff (bcs) | 51.6, 64.2 | 84.0, 88.2 | 68.1, 75.6 | 88.0, 92.6 |
+
+The attempts are in doc/failures.md.
 
 ## Where a block misses a row (listed, not mended)
 

@@ -97,6 +97,7 @@ specification's ("Binding rows") unless marked "ours".
 | code after calibration | - | 32 | 62 | 13 | 37 | channel, extracted |
 | peaking time after calibration, 2 to 40 fC | 0.95 to 1.05 us | **1.023 to 1.068 us** | **1.061 to 1.130 us** | **1.030 to 1.132 us** | **1.025 to 1.388 us** | channel, extracted |
 | peaking time after calibration at ss_cold: 2, 8, 16 fC judged; 24, 32, 40 fC printed | 0.95 to 1.05 us | | | | 1.025, **1.081**, **1.151** us; **1.205**, **1.276**, **1.388** us | channel, extracted, `signoff sim` on 0e7c218 (code 37, INL 1.93%) |
+| peaking time after calibration at ss, 1.32 V, 0 C (wcs), every charge (ours) | 0.95 to 1.05 us | | | | **not measured**: the channel bench reaches no operating point there | channel, extracted, `signoff sim` on 9e2730f's unit |
 | peaking time at the reset code 32, 20 fC, before calibration | reported | 1.039 us | 1.565 us | 0.817 us | 1.307 us | channel, extracted |
 | calibration cycles | <= 64 | 62 | 62 | 62 | 62 | channel, extracted |
 | INL, 0 to 40 fC | <= 1% of full scale | 0.12% | **1.50%** | 0.16% | **1.93%** | channel, extracted |
@@ -104,7 +105,8 @@ specification's ("Binding rows") unless marked "ours".
 | residual 25 us after 40 fC | reported | -0.62 mV | -1.73 mV | -0.69 mV | -0.51 mV | channel, extracted |
 | power, idle after calibration (idle; during the 31 us search the replica and comparator are on and the channel draws more than this) | <= 0.85 mW at tt | 0.743 mW | 0.665 mW | 0.984 mW | 0.567 mW | channel, extracted |
 | HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm2 (G12, G22) | <= -43 dBc (stretch -50) | -51.71 dBc | -50.57 dBc | -48.77 dBc | -43.57 dBc | gm_hd3, extracted; met at the twelve crossings of 1.08 and 1.32 V with 0 and 85 C for tt, ss and ff, -43.57 dBc at worst (hd3_crossings) |
-| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm1 (the six G21 units) | <= -43 dBc | -51.64 dBc | -50.46 dBc | -49.40 dBc | **-41.64 dBc** | gm_hd3_vcm1, extracted, `signoff sim` on 0e7c218; at the twelve crossings **-31.18 dBc** at ss, 1.32 V, 0 C and **-41.64** at ss, 1.08 V, 0 C, the others -45.76 to -53.32 (hd3_crossings, the same run) |
+| HD3 of one unit, 0.4 Vpp at 1 MHz, inputs at vcm1 (the six G21 units) | <= -43 dBc | -51.64 dBc | -50.46 dBc | -49.40 dBc | **-41.64 dBc** | gm_hd3_vcm1, extracted, `signoff sim` on 0e7c218; at the twelve crossings **-31.18 dBc** at ss, 1.32 V, 0 C (there the unit's common-mode loop oscillates, and this is its ring) and **-41.64** at ss, 1.08 V, 0 C, the others -45.76 to -53.32 (hd3_crossings, the same run) |
+| the unit's triode-drain common-mode loop: swing left 19 to 29 us after a 20 mV, 20 ns input kick; phase margin (inputs at vcm1, vcm2) | <= 1% (ours); margin printed | 0%; 51.9, 64.8 deg | 0%; 66.2, 75.0 deg | 0%; 68.1, 75.6 deg | 0%; 47.8, 64.0 deg | unit_cm_loop, extracted, `signoff sim` on 2f69803; at ss, 1.32 V, 0 C with the inputs at vcm1 it **oscillates** (91.3%, -15.94 deg; hd3_crossings), at the other crossings it settles |
 | HD3 with the subthreshold pair off less on, Gm matched | >= 10 dB at tt | **-0.73 dB** (Gm matched 0.016%) | | | | gm_compensation, extracted |
 | ENC with the diode | <= 400 e at tt and ss_hot (stretch 250 at tt) | 252.8 e | **478.4 e** | | | enc, extracted, from .noise |
 | ENC parts: CSA, parallel, shaper, other | reported | 129.3, 129.6, 167.1, 50.0 e | 173.8, 395.7, 179.1, 99.7 e | | | enc, extracted, the same .noise run |
@@ -239,13 +241,17 @@ and three recorded attempts, no release is cut. The attempts and analyses are in
 - HD3 with the inputs at vcm1, as at the six G21 units, is missed at ss_cold (-41.64 dBc) and at ss,
   1.32 V, 0 C (-31.18 dBc). At ss_cold the unit's shifts carry 24 nA, which slows its drain loop, and its
   triode-drain common-mode amplifier 18 nA, which leaves a pulse's common-mode step on the triode drains
-  (the cause of the long 8 and 16 fC pulses there); at ss, 1.32 V, 0 C that amplifier's loop has
-  negative phase margin on the schematic. Four attempts are recorded; none was taken.
+  (the cause of the long 8 and 16 fC pulses there).
+- At ss, 1.32 V, 0 C the unit's triode-drain common-mode loop oscillates with its inputs at vcm1, as the
+  shaper's six G21 units have them (91.3% of a kick's first swing left 19 to 29 us later, -15.94 deg;
+  unit_cm_loop, extracted, `signoff sim` on 2f69803), and the channel's outputs oscillate with it; the
+  channel bench reaches no operating point at that corner, so its own run does not show that ring and
+  the peaking time there is not measured.
 - At the crossings: HD3 with the inputs at vcm2 is met at all twelve crossings of 1.08 and 1.32 V with 0
   and 85 C for tt, ss and ff (-43.57 dBc at worst, signoff/hd3_crossings.toml); the tune window misses
   the Gm target at x_ff_wcs (7.1% below code 0) and leaves 1.4% at x_ss_bcs against 5%; the CSA's
   headroom is 0.1918 to 0.1925 V against 0.2 V hot at 1.08 V with fast NMOS.
 - The peak detector's load tolerance moves the peaking time by about +-0.6%, which calibration does not
   see.
-- A loop bench of the unit's drain regulation and triode-drain common-mode loop at every corner is not
-  written.
+- A loop bench of the unit's drain regulation at every corner is not written (unit_cm_loop covers its
+  triode-drain common-mode loop).

@@ -305,6 +305,65 @@ mode with the input's. Mend (not built): an amplifier with headroom at ss_cold w
 follow the corner, so that one compensation serves ss_cold, ss at 1.32 V and tt, and whose systematic
 offset does not follow the input common mode; with the shifts twice as wide. The rows hd3_vcm1 (both
 configurations), peaking_8fc_ss_cold and peaking_16fc_ss_cold stand in signoff/pending.
+(5) The shifts' wells on their gates (next section, its attempt 7, 9e43a30, taken back): at ss_cold the
+shifts carried 58 nA, and HD3 there read -46.43 dBc with the inputs at vcm1 and -49.14 at vcm2, met at
+every corner and crossing. The amplifier's tail still carried 19 nA at ss_cold (schematic), and the 8 and
+16 fC pulses read 1.067 and 1.117 us (code 38), INL 2.06%. The rows stay in signoff/pending with five
+attempts and the analysis above.
+
+### The triode-drain common-mode loop at ss, 1.32 V, 0 C
+
+**With its inputs at vcm1 the unit's triode-drain common-mode loop oscillates at ss, 1.32 V, 0 C.**
+unit_cm_loop (a 20 mV, 20 ns common-mode kick on both inputs, then 30 us; the loop broken at xcr's gate
+for its margin; `signoff sim` on 2f69803, extracted unit, at the twelve crossings and four corners): at
+ss, 1.32 V, 0 C with the inputs at vcm1 the output common-mode current still swings 91.3% of its first
+swing 19 to 29 us after the kick, cu 178.7 mV peak to peak, and the loop reads -15.94 deg at 4.54 MHz
+(15.11 deg with the inputs at vcm2, where the ring dies). Every other crossing and corner settles, the
+least margin 21.01 deg at tt, 1.08 V, 0 C (vcm1). gm_hd3_vcm1 reads that ring as -31.18 dBc. Cause: the
+shifts xup, xun and xur carry 48.5 nA there (Vsg 0.26 V, weak inversion; operating point, schematic), and
+with their bulk on their source the drain junction and the well sit on u and ur; so ur's pole falls near
+the crossing of an amplifier that has its whole tail at 1.32 V. The channel bench reaches no operating
+point at that corner (the front end alone none from any of its guesses, and the whole channel's
+transient operating point stops on the detector diode's leak; a settled front end as the guess left the
+CSA railed high), so peaking_ss_high_cold is not measured; listed in signoff/pending.
+Attempts (scratch runs on 9e2730f's benches, schematic unless said; margins with the inputs at vcm1):
+(1) Each shift's well on its own gate (xup on tp, xun on tn, xur on vdref), forward by Vsg (~0.24 V): the
+threshold falls, so the same Vsg carries five times the current (21 to 106 nA at ss_cold for one 48/0.25
+um shift, operating point), and the drain junction and well leave u and ur while u - t stays a function
+of the current alone. At 48 um, with an NMOS source-follower down-shift of cc and hr (4/1 um, 1 uA sinks)
+before the pair: the tail had 1.04 uA at ss_cold and the loop crossed at 5.1 MHz there, but with 35.6
+deg, and at 1.32 V the amplifier's output lacked the top of cu's range (no loop gain at tt, 1.32 V, 0 C
+and at ff, 1.32 V, 85 C with 4/4 um sources). (2) Wells on the gates at 48 um, sources 4/4 um: 58.6 deg
+or more everywhere, but 27 uA a shift at ff, 1.32 V, 85 C with the inputs at vcm2, and the loop at 1.3
+MHz at tt, 1.08 V, 0 C. (3) At 24 um with 2/4 um sources: 39.9 deg at ss, 1.32 V, 0 C, and at ff, 1.32
+V, 85 C cu at its floor (0.15 V) with the inputs at vcm2. (4) At 12 um: 20.5 deg at ss, 1.32 V, 0 C.
+(5) At 24 um with 4/4 um sources: 46.1 deg or more (48.75 extracted), HD3 -46.31 dBc at ss_cold with the
+inputs at vcm1 (extracted), but gm_cm_pct_per_100mv 0.521 at ss_cold against 0.5 (0.247 now). (6) (5)
+with a 2/16 um mirror: 0.345, but 36.6 deg; with the pair at 16/2 um as well: 0.083, but 31.2 deg.
+(7) (5) with a 1/12 um mirror, drawn (22935 um^2, DRC and LVS pass) and landed as 9e43a30. Extracted
+(`signoff sim` on 9e43a30): every corner and crossing settles, the least margin 41.86 deg at ss, 1.32 V,
+0 C, where the kick still dies with the inputs 13 mV under vcm1 (node 1's level in the channel) but
+rings 30 mV under it (52.8%); HD3 met everywhere, with the inputs at vcm1 -46.43 dBc at ss_cold and
+-52.30 at ss, 1.32 V, 0 C, -45.02 at worst (ff, 1.08 V, 85 C), at vcm2 -45.25 at worst; gm_unit at tt
+noise factor 5.49 (5.71 now), gm_cm_pct_per_100mv 0.86 (1.28) and 0.23 at ss_cold (0.25),
+gm_cm_step_pct 23.8% (16.3) and 26.9 at ss_cold (37.6), tune step 1.824% at ss_cold (1.806); the subthreshold
+pair -5.28 dB at tt (gm_compensation); ENC 249.2 and 480.2 e at tt and ss_hot. The loop crosses lower at
+tt (1.69 MHz against 3.21), so the Gm after node 1's common-mode step recovers more slowly: the channel
+(`signoff sim` of the unit of 9e43a30, extracted) ended on codes 33, 62, 14, 38 with 1.015 to 1.098 us at
+tt, 1.065 to 1.159 at ss_hot, 1.022 to 1.175 at ff_cold and 1.028 to 1.323 at ss_cold (8 and 16 fC
+1.067 and 1.117 us), INL 0.12, 2.01, 0.20 and 2.06%, 0.808 mW at tt. And the model bench then missed
+model_agreement at ss_hot, 4.27% at code 16 against 3 (2.09% now), where node 1 sits 35 to 65 mV above
+vcm1 at the low codes; so it was taken back (2f69803). (8) (7) with the sources at 4/2 um, as little gate
+on cu as at 2/4: gm_cm_step_pct 15.5% at tt, but 22.3 deg at ss, 1.32 V, 0 C and 31.2 at tt, 1.08 V, 0 C.
+(9) (8) with xhr and xtar scaled to a quarter (4/1 and 2/2 um at 0.25 uA, less gate on ur): 16.4 deg.
+Analysis: at a fixed Vsg the shift's current spreads some 160 times over the range (58 nA to 9.4 uA with
+the wells on the gates), so the sources' gate on cu, which sets the loop's speed, is bought with the range
+cu must cover, and the ur pole, which sets the margin at ss, 1.32 V, 0 C, trades against the loop's speed
+at tt; the wells on the gates also move the unit's Gm against the input common mode enough that the
+model no longer follows the shaper at ss_hot, where node 1 sits well above vcm1. Mend (not built): the
+wells on the gates with a second pole at cu that does not sit on the shift (a compensation with a zero,
+or an amplifier whose gain falls at 1.32 V), checked against the model at ss_hot with node 1 where the
+shaper puts it.
 
 ## Front end (CSA and servo)
 
