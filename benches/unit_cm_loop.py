@@ -28,8 +28,8 @@ from lugsail import loop, measure, ngspice, tuning
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cmfb_loop import body  # noqa: E402
+from gm_hd3 import VTUNE_WINDOW  # noqa: E402  (the unit at gm_hd3's vtune)
 
-VTUNE_WINDOW = (0.50, 1.05)  # gm_hd3's
 LEVELS = ("vcm1", "vcm2")
 KICK_AT, KICK_V, KICK_WIDTH, KICK_EDGE = 1e-6, 0.02, 20e-9, 2e-9
 EARLY, LATE = (0.0, 2e-6), (19e-6, 29e-6)  # after the kick

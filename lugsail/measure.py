@@ -143,8 +143,8 @@ def ring_left(time, signal, step, early, late):
     early and late are (start, stop) windows in seconds after the step at `step`. The early swing is the
     signal's peak-to-peak over the early window. The late swing is the peak-to-peak over the late window
     of what a parabola fitted there leaves, so a slow settling tail counts for little and a ring of a
-    few periods or more in the window for all of its swing. A loop that settles gives nearly 0, a limit cycle about its swing against the
-    step's first excursion.
+    few periods or more in the window for all of its swing. A loop that settles gives nearly 0, a limit
+    cycle about its swing against the step's first excursion.
     """
     time = _increasing("time", time)
     signal = _finite_1d("signal", signal)

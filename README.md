@@ -47,7 +47,8 @@ Every figure names the run that made it and whether it comes from the schematic,
 the model. The unit transconductor and the cmfb are drawn (Drawn blocks, below), and every bench that
 holds them simulates their extracted netlists (Magic's capacitance extraction with each device's parallel
 fingers merged, `make extracted`): the figures of the channel, gm_hd3, gm_unit, unit_cm_loop,
-gm_compensation, gm_loop, cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the rest of the circuit on its
+gm_compensation, gm_loop, cmfb_loop, enc, gm_ratio and startup are from the extracted blocks with the
+rest of the circuit on its
 schematic; csa_loop, csa_gain, servo_loop, dac_loop and cmp_offset hold no drawn block and are
 schematic. Rows marked model come from the channel model (lugsail/model.py, below) on parameters that
 its benches read from those extracted blocks at the same corner. Unless a row says otherwise, every
@@ -124,7 +125,8 @@ vcm1 it is missed at ss, 1.32 V, 0 C (-31.18 dBc) and ss, 1.08 V, 0 C (-41.64 dB
 0e7c218), and listed in signoff/pending. The same configuration judges the unit's triode-drain
 common-mode loop (unit_cm_loop): at ss, 1.32 V, 0 C with the inputs at vcm1 it oscillates (91.3% of the
 kick's first swing left 19 to 29 us later, -15.94 deg; `signoff sim` on 2f69803), and the -31.18 dBc
-there is that ring; it settles at the other eleven crossings and at every one with the inputs at vcm2. The tune window against rppd's spread at
+there is that ring; it settles at the other eleven crossings and at every one with the inputs at vcm2.
+The tune window against rppd's spread at
 x_ff_wcs and x_ss_bcs and the CSA's headroom hot at 1.08 V are missed at the crossings and listed in
 signoff/pending.
 
@@ -138,7 +140,8 @@ and crossing, but with its inputs at vcm1, as at the six G21 units, it is missed
 and at ss, 1.32 V, 0 C (-31.18 dBc). At ss, 1.32 V, 0 C the unit's triode-drain common-mode loop
 oscillates with its inputs at vcm1, as the shaper's six G21 units have them, and the channel's outputs
 oscillate with it; the channel bench reaches no operating point at that corner, so its own run does not
-show that ring and the peaking time there is not measured. The peaking time is up to 6.1% long at 2 fC (ss_hot) and grows with
+show that ring and the peaking time there is not measured. The peaking time is up to 6.1% long at 2 fC
+(ss_hot) and grows with
 the charge (to 1.068 us at tt and 1.388 us at ss_cold at 40 fC); at ss_cold the 8 and 16 fC pulses miss
 too (1.081 and 1.151 us). So peaking_time and INL are missed as they were on the schematic, and the
 largest tune step a code is 1.81% at ss_cold against our 1.8%. The causes are the replica's tracking of
